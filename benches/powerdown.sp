@@ -1,0 +1,20 @@
+* power-down entry from normal operation
+
+.include cells/tutti_buffer.spice
+.include cells/tutti_amp.spice
+.include benches/fixture.sp
+
+xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer
+vpd pd_s 0 pwl(0 0 5u 0 5.01u {vdd})
+rpd pd_s pd 1k
+
+.control
+tran 10n 105u
+meas tran ipd_amps avg i(vavdd) from=55u to=105u
+meas tran out_entry_max_v max v(out) from=5u to=105u
+meas tran idd_before_amps avg i(vavdd) from=3u to=5u
+let ipd_ua = -ipd_amps*1e6
+let idd_before_ua = -idd_before_amps*1e6
+print ipd_ua idd_before_ua
+.endc
+.end

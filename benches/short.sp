@@ -1,0 +1,22 @@
+* short-circuit current, out held at each rail
+
+.include cells/tutti_buffer.spice
+.include cells/tutti_amp.spice
+.include benches/fixture.sp
+
+
+xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer
+vpd pd_s 0 0
+rpd pd_s pd 1k
+vhold out 0 0
+
+.control
+op
+let isc_source_ma = i(vhold)*1000
+print isc_source_ma
+alter vhold dc = $&supply
+op
+let isc_sink_ma = (-i(vhold) - v(out)/10k)*1000
+print isc_sink_ma
+.endc
+.end

@@ -1,0 +1,17 @@
+* supply current with the load
+
+.include cells/tutti_buffer.spice
+.include cells/tutti_amp.spice
+.include benches/fixture.sp
+
+xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer
+vpd pd_s 0 0
+rpd pd_s pd 1k
+
+.control
+op
+let idd_ua = -i(vavdd)*1e6
+let load_ua = v(out)/10k*1e6
+print idd_ua load_ua
+.endc
+.end

@@ -1,0 +1,20 @@
+* wake-up from power-down release
+
+.include cells/tutti_buffer.spice
+.include cells/tutti_amp.spice
+.include benches/fixture.sp
+
+xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer
+vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rpd pd_s pd 1k
+
+.control
+tran 5n 42u
+meas tran release_s when v(pd)=$&half fall=1
+let final = v(out)[length(v(out))-1]
+let band_error = abs(v(out) - final)
+meas tran settled_s when band_error=1m cross=last
+let wake_us = (settled_s - release_s)*1e6
+print wake_us final
+.endc
+.end

@@ -1,0 +1,200 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases trim]
+source [file join [file dirname $here] trim trim_bench.tcl]
+
+# synthetic samples
+
+proc curve {name} {
+    set points [dict create]
+    foreach line [split [trim::contents [file join $::cases $name.txt]] \n] {
+        if {[string trim $line] ne "" && ![string match "#*" $line]} {
+            lassign $line code offset
+            dict set points $code $offset
+        }
+    }
+    if {[dict size $points] != 64} {
+        error "curve $name holds [dict size $points] codes"
+    }
+    return $points
+}
+
+proc lookup {points drift code} {
+    lappend ::calls $code
+    if {![dict exists $points $code]} {
+        error "code $code is outside the curve"
+    }
+    set offset [dict get $points $code]
+    if {$code == 32 && [llength [lsearch -all $::calls 32]] > 1} {
+        set offset [expr {$offset + $drift}]
+    }
+    return $offset
+}
+
+proc trimmed {name {drift 0}} {
+    set ::calls [list]
+    trim::search [list lookup [curve $name] $drift]
+}
+
+# Every code is measured once and code 32 again at the end, within ten codes.
+proc visits {} {
+    set first [lrange $::calls 0 end-1]
+    if {[lindex $first 0] == 32 && [lindex $::calls end] == 32 && [llength $first] <= 10
+            && [llength [lsort -unique -integer $first]] == [llength $first]} {
+        return ok
+    }
+    return $::calls
+}
+
+proc summary {result} {
+    set words [list code [dict get $result code]]
+    foreach key {after before code0 code31 code63} {
+        lappend words $key [format %.4f [dict get $result $key]]
+    }
+    lappend words visits [visits]
+}
+
+# search on known curves
+
+test trim-1.1 {falling 0.52 mV a step from 6.1 mV at code 32, best code 44} -body {
+    summary [trimmed falling]
+} -result {code 44 after -0.1400 before 6.1000 code0 22.7400 code31 6.6200 code63 -10.0200 visits ok}
+
+test trim-1.2 {falling 0.5 mV a step from 0.12 mV at code 32, best code 32} -body {
+    summary [trimmed centred]
+} -result {code 32 after 0.1200 before 0.1200 code0 16.1200 code31 0.6200 code63 -15.3800 visits ok}
+
+test trim-1.3 {rising 0.51 mV a step from 4.2 mV at code 32, best code 24} -body {
+    summary [trimmed rising]
+} -result {code 24 after 0.1200 before 4.2000 code0 -12.1200 code31 3.6900 code63 20.0100 visits ok}
+
+test trim-1.4 {0.5 mV a step and 1.6 mV from code 31 to 32, best code 28} -body {
+    summary [trimmed msb_wide]
+} -result {code 28 after 0.1000 before -3.0000 code0 14.1000 code31 -1.4000 code63 -18.5000 visits ok}
+
+test trim-1.5 {code 40 at 0.2 mV beats code 41 at -0.3 mV} -body {
+    summary [trimmed pair_lower]
+} -result {code 40 after 0.2000 before 4.2000 code0 20.2000 code31 4.7000 code63 -11.3000 visits ok}
+
+test trim-1.6 {code 41 at -0.2 mV beats code 40 at 0.3 mV} -body {
+    summary [trimmed pair_upper]
+} -result {code 41 after -0.2000 before 4.3000 code0 20.3000 code31 4.8000 code63 -11.2000 visits ok}
+
+test trim-1.7 {codes 40 and 41 tie at 0.25 mV, the code nearer 32 is kept} -body {
+    summary [trimmed tie_above]
+} -result {code 40 after 0.2500 before 4.2500 code0 20.2500 code31 4.7500 code63 -11.2500 visits ok}
+
+test trim-1.8 {codes 23 and 24 tie at 0.25 mV, the code nearer 32 is kept} -body {
+    summary [trimmed tie_below]
+} -result {code 24 after -0.2500 before -4.2500 code0 11.7500 code31 -3.7500 code63 -19.7500 visits ok}
+
+test trim-1.9 {codes 31 and 33 tie at 0.25 mV and lie equally near 32, the lower is kept} -body {
+    summary [trimmed tie_equidistant]
+} -result {code 31 after 0.2500 before 0.7500 code0 15.7500 code31 0.2500 code63 -30.2500 visits ok}
+
+test trim-1.10 {offset beyond the trim range ends at code 63} -body {
+    summary [trimmed out_of_range]
+} -result {code 63 after 4.5000 before 20.0000 code0 36.0000 code31 20.5000 code63 4.5000 visits ok}
+
+# failing samples
+
+test trim-2.1 {a trim with no effect fails} -body {
+    trimmed flat
+} -returnCodes error -match glob -result {the trim has no effect*}
+
+test trim-2.2 {code 32 moving up by 2 uV fails} -body {
+    trimmed falling 0.002
+} -returnCodes error -match glob -result {code 32 moved from 6.100000 mV to 6.102000 mV*}
+
+test trim-2.3 {code 32 moving down by 2 uV fails} -body {
+    trimmed falling -0.002
+} -returnCodes error -match glob -result {code 32 moved from 6.100000 mV to 6.098000 mV*}
+
+test trim-2.4 {code 32 moving by 0.5 uV is kept} -body {
+    dict get [trimmed falling 0.0005] code
+} -result 44
+
+test trim-2.5 {a failed measurement stops the search} -body {
+    trim::search {apply {code {
+        if {$code == 63} {
+            error "ngspice exited with status 1 at code 63"
+        }
+        expr {0.5 * (32 - $code)}
+    }}}
+} -returnCodes error -result {ngspice exited with status 1 at code 63}
+
+test trim-2.6 {a measurement that is not a number fails} -body {
+    trim::search {apply {code {expr {$code == 0 ? "nan" : 0.5 * (32 - $code)}}}}
+} -returnCodes error -result {code 0 gave no offset ("nan")}
+
+# tie rule
+
+test trim-3.1 {unequal offsets, either order} -body {
+    list [trim::best {40 0.3 41 -0.2}] [trim::best {41 -0.2 40 0.3}] \
+        [trim::best {40 0.2 41 -0.3}] [trim::best {41 -0.3 40 0.2}]
+} -result {41 41 40 40}
+
+test trim-3.2 {equal offsets, either order} -body {
+    list [trim::best {40 0.25 41 -0.25}] [trim::best {41 -0.25 40 0.25}] \
+        [trim::best {24 -0.25 23 0.25}] [trim::best {23 0.25 24 -0.25}] \
+        [trim::best {33 -0.25 31 0.25}] [trim::best {31 0.25 33 -0.25}]
+} -result {40 40 24 24 31 31}
+
+# result files
+
+test trim-4.1 {offset read from an ngspice log} -body {
+    trim::read_result [file join $cases ngspice_ok_log.txt]
+} -result -1.539657289
+
+test trim-4.2 {offset read from one printed line} -body {
+    list [trim::parse "offset_mv = 2.1024294774e+00"] [trim::parse "  offset_mv = -7.5e-04  "]
+} -result {2.1024294774 -0.00075}
+
+test trim-4.3 {a missing result fails} -body {
+    trim::read_result [file join $cases absent.log]
+} -returnCodes error -match glob -result {the result */absent.log is missing}
+
+test trim-4.4 {text in place of the number fails} -body {
+    trim::read_result [file join $cases garbled_text_log.txt]
+} -returnCodes error -result {offset_mv is not a number ("-1.5396Warning:")}
+
+test trim-4.5 {a result line with no number fails} -body {
+    trim::read_result [file join $cases no_number_log.txt]
+} -returnCodes error -result {garbled result line "offset_mv ="}
+
+test trim-4.6 {a result printed twice fails} -body {
+    trim::read_result [file join $cases twice_log.txt]
+} -returnCodes error -result {offset_mv appears 2 times in the result}
+
+test trim-4.7 {an ngspice error fails} -body {
+    trim::read_result [file join $cases ngspice_error_log.txt]
+} -returnCodes error -result {ngspice: Error: Could not find include file /work/sample/missing.spice}
+
+test trim-4.8 {a log without the result fails} -body {
+    trim::parse "Warning from checkvalid: vector offset_mv is not available or has zero length."
+} -returnCodes error -result {the result holds no offset_mv}
+
+test trim-4.9 {nan in place of the number fails} -body {
+    trim::parse "offset_mv = nan"
+} -returnCodes error -result {offset_mv is not a number ("nan")}
+
+# report and deck
+
+test trim-5.1 {report lines} -body {
+    trim::report [trimmed rising]
+} -result {offset_before_mv = 4.200000
+offset_after_mv = 0.120000
+code = 24
+offset_code0_mv = -12.120000
+offset_code31_mv = 3.690000
+offset_code32_mv = 4.200000
+offset_code63_mv = 20.010000}
+
+test trim-5.2 {deck for one code} -body {
+    expr {[trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project]
+        eq [string trimright [trim::contents [file join $cases deck_code7.sp]] \n]}
+} -result 1
+
+cleanupTests

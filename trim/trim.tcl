@@ -1,0 +1,215 @@
+namespace eval trim {
+    variable lowest 0
+    variable highest 63
+    variable centre 32
+    variable tolerance_mv 0.001
+
+    # ngspice lines that void a run
+    variable faults {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)}
+        {^\s*error:}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {Timestep too small}
+        {no such command}
+        {Unable to open input file}
+        {^Undefined parameter}
+        {^Too (few|many) parameters for subcircuit}
+    }
+}
+
+proc trim::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc trim::finite {value} {
+    expr {[string is double -strict $value] && $value > -1e300 && $value < 1e300}
+}
+
+# reading one result
+
+proc trim::parse {text {name offset_mv}} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\w+)(.*)$} $line -> word rest] || ![string equal -nocase $word $name]} {
+            continue
+        }
+        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value]} {
+            error "garbled result line \"[string trim $line]\""
+        }
+        if {![number $value] || [scan $value %g real] != 1 || ![finite $real]} {
+            error "$name is not a number (\"$value\")"
+        }
+        lappend values $real
+    }
+    switch [llength $values] {
+        0 {error "the result holds no $name"}
+        1 {return [lindex $values 0]}
+        default {error "$name appears [llength $values] times in the result"}
+    }
+}
+
+proc trim::log_error {text} {
+    variable faults
+    foreach line [split $text \n] {
+        foreach pattern $faults {
+            if {[regexp $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
+proc trim::contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc trim::read_result {path {name offset_mv}} {
+    if {![file isfile $path]} {
+        error "the result $path is missing"
+    }
+    set text [contents $path]
+    set fault [log_error $text]
+    if {$fault ne ""} {
+        error "ngspice: $fault"
+    }
+    parse $text $name
+}
+
+# the search
+
+# Codes are ranked by |offset|, then by distance from code 32, then by the code
+# itself, so the pick never depends on the order in which codes were measured.
+proc trim::rank {code offset} {
+    variable centre
+    list [expr {abs($offset)}] [expr {abs($code - $centre)}] $code
+}
+
+proc trim::ahead {code offset other other_offset} {
+    foreach a [rank $code $offset] b [rank $other $other_offset] {
+        if {$a < $b} {
+            return 1
+        }
+        if {$a > $b} {
+            return 0
+        }
+    }
+    return 0
+}
+
+proc trim::best {points} {
+    set chosen ""
+    dict for {code offset} $points {
+        if {$chosen eq "" || [ahead $code $offset $chosen [dict get $points $chosen]]} {
+            set chosen $code
+        }
+    }
+    return $chosen
+}
+
+proc trim::clamp {code low high} {
+    expr {min(max($code, $low), $high)}
+}
+
+proc trim::predict {code offset step low high} {
+    if {$step == 0} {
+        return ""
+    }
+    set guess [expr {$code - $offset / $step}]
+    if {![finite $guess]} {
+        return ""
+    }
+    clamp [expr {round($guess)}] $low $high
+}
+
+proc trim::call {measure code} {
+    set offset [{*}$measure $code]
+    if {![finite $offset]} {
+        error "code $code gave no offset (\"$offset\")"
+    }
+    expr {double($offset)}
+}
+
+proc trim::measure {measure points_name code} {
+    upvar 1 $points_name points
+    if {![dict exists $points $code]} {
+        dict set points $code [call $measure $code]
+    }
+    dict get $points $code
+}
+
+proc trim::search {measure} {
+    variable lowest
+    variable highest
+    variable centre
+    variable tolerance_mv
+    set points [dict create]
+
+    # ends of both halves
+    set before [measure $measure points $centre]
+    set low [measure $measure points $lowest]
+    set high [measure $measure points $highest]
+    set below [measure $measure points [expr {$centre - 1}]]
+    if {$low == $high} {
+        error "the trim has no effect: codes $lowest and $highest both give $low mV"
+    }
+
+    # Each half is predicted from its own ends, because the step at the msb
+    # transition can differ from the others.
+    set lower_step [expr {($below - $low) / double($centre - 1 - $lowest)}]
+    set guess [predict [expr {$centre - 1}] $below $lower_step $lowest [expr {$centre - 1}]]
+    if {$guess ne ""} {
+        measure $measure points $guess
+    }
+    set upper_step [expr {($high - $before) / double($highest - $centre)}]
+    set guess [predict $centre $before $upper_step $centre $highest]
+    if {$guess ne ""} {
+        measure $measure points $guess
+    }
+
+    # walk to neighbours
+    set code [best $points]
+    while 1 {
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour >= $lowest && $neighbour <= $highest} {
+                measure $measure points $neighbour
+            }
+        }
+        set next [best $points]
+        if {$next == $code} {
+            break
+        }
+        set code $next
+    }
+
+    # sample kept
+    set again [call $measure $centre]
+    if {abs($again - $before) > $tolerance_mv} {
+        error [format "code %d moved from %.6f mV to %.6f mV, so the mismatch sample was not kept" $centre $before $again]
+    }
+
+    dict create before $before after [dict get $points $code] code $code \
+        code0 $low code31 $below code32 $before code63 $high \
+        again $again points [dict size $points]
+}
+
+# the report
+
+proc trim::report {result} {
+    set lines [list]
+    foreach {name key} {
+        offset_before_mv before offset_after_mv after code code
+        offset_code0_mv code0 offset_code31_mv code31 offset_code32_mv code32 offset_code63_mv code63
+    } {
+        set value [dict get $result $key]
+        if {$key ne "code"} {
+            set value [format %.6f $value]
+        }
+        lappend lines "$name = $value"
+    }
+    join $lines \n
+}

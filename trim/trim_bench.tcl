@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval trim::bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable count 0
+}
+
+proc trim::bench::deck {code header netlist root} {
+    set lines [list "* trim point, code $code"]
+    foreach path [list $header $netlist \
+            [file join $root cells tutti_amp.spice] \
+            [file join $root cells tutti_buffer.spice] \
+            [file join $root benches fixture.sp]] {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines \
+        ".param code=$code" \
+        "xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer" \
+        "vpd pd_s 0 0" \
+        "rpd pd_s pd 1k" \
+        ".control" \
+        "op" \
+        "let offset_mv = (v(out) - v(vref)) * 1000" \
+        "print offset_mv" \
+        ".endc" \
+        ".end"
+    join $lines \n
+}
+
+proc trim::bench::measure {root header netlist folder code} {
+    variable count
+    set name [format point%02d_code%d [incr count] $code]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel [deck $code $header $netlist $root]
+    close $channel
+
+    # Line-buffer ngspice so that a message on stderr cannot land inside a printed number.
+    set previous [pwd]
+    cd $folder
+    try {
+        exec stdbuf -oL ngspice -b $deck < /dev/null >& $log
+    } trap CHILDSTATUS {- options} {
+        set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2] at code $code"
+        if {[file isfile $log] && [set cause [trim::log_error [trim::contents $log]]] ne ""} {
+            append reason " ($cause)"
+        }
+        error "$reason, see $log"
+    } trap CHILDKILLED {- options} {
+        error "ngspice was killed by [lindex [dict get $options -errorcode] 2] at code $code, see $log"
+    } trap POSIX {message} {
+        error "ngspice could not be started: $message"
+    } finally {
+        cd $previous
+    }
+
+    if {[catch {trim::read_result $log} offset]} {
+        error "code $code: $offset, see $log"
+    }
+    if {[string match "*Transient op finished*" [trim::contents $log]]} {
+        puts stderr "trim: code $code converged only through the transient operating point"
+    }
+    return $offset
+}
+
+proc trim::bench::main {} {
+    variable root
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set measure [list [namespace current]::measure $root [file normalize $::env(SIGNOFF_HEADER)] \
+        [file normalize $::env(SIGNOFF_NETLIST)] [file normalize $::env(SIGNOFF_DIR)]]
+    puts [trim::report [trim::search $measure]]
+}
+
+proc trim::bench::sample {} {
+    set words [list]
+    if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
+        lappend words $::env(SIGNOFF_CORNER)
+    }
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        lappend words "seed $::env(SIGNOFF_SEED)"
+    }
+    join $words ", "
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {trim::bench::main} message]} {
+        set sample [trim::bench::sample]
+        puts stderr "trim[expr {$sample eq "" ? "" : " ($sample)"}]: [string map {\n " "} $message]"
+        exit 1
+    }
+}

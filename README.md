@@ -1,0 +1,80 @@
+# tutti-buffer
+
+tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, built on the 5 V g5v0d10v5 devices. It is a unity-gain follower that carries the 1.2 V bandgap reference to the converter comparators and to a 10 kOhm, 20 pF test pin. A 6-bit offset-binary current trim brings its offset within 0.5 mV, its output current is limited in a short, and a power-down input turns every branch off and holds the output low. It runs from 3.0 to 3.6 V and from -40 to 105 C.
+
+```
+                 avdd
+  ibias ──► bias ──── pb, nb, pt ──────────┬────────────────┐
+  pd ─────►  │  pdb                        │                │
+             ▼                             ▼                ▼
+  vref ──► core ────── gn ─────────► classab ── gp, gn ──► output ──┬──► out
+  trim[5:0]─┘ ▲ inm                        ▲ gn                     │
+              │                            └──── comp (Rz, Cc) ◄────┤
+              └─────────────────────────────────────────────────────┘
+```
+
+The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. A sense resistor in each output source turns on a clamp that pulls the gate back. A Miller capacitor with a res_high_po nulling resistor compensates the loop. Every current is copied from the 5 uA reference through self-cascoded mirrors.
+
+## Results
+
+Every figure below is from the schematic, with junction areas and estimated wire loads, run by `make sim corner=CORNER` (which calls `signoff sim` on the bench). The offset rows are 30 fixed-seed mismatch samples at tt and 27 C. Nothing has been drawn or extracted yet, so none of these figures is from an extracted layout.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.35 mV | -0.03 mV | -0.62 mV |
+| Open-loop DC gain | 60 dB min | 73.2 dB | 75.7 dB | 68.2 dB |
+| Unity-gain phase margin | 55 deg min | 79.4 deg | 83.7 deg | 74.8 deg |
+| Unity-gain bandwidth (stretch) | 3 MHz min | 3.25 MHz | 3.38 MHz | 3.09 MHz |
+| Supply rejection at 100 kHz (stretch) | 30 dB min | 54.3 dB | 51.6 dB | 54.1 dB |
+| Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.46 mA |
+| Short-circuit current, sinking | 4 to 16 mA | 7.66 mA | 6.43 mA | 8.28 mA |
+| Wake-up to 1 mV | 20 us max | 1.34 us | 1.37 us | 1.62 us |
+| Supply current with the 120 uA load | 440 uA max at tt | 190.7 uA | 184.2 uA | 198.3 uA |
+| Power-down supply current | 1 uA max at ff_hot | 0.5 nA | 0.5 nA | 3.9 nA |
+| Offset before trim, 30 samples | ±15.75 mV | -2.09 to 2.50 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.25 to 0.29 mV | | |
+
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The figures that are not built yet, and the one planted fault that is not caught, are listed in signoff/pending, which `make test` prints.
+
+## Use
+
+```
+make sim
+make test
+```
+
+`make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs and then runs `make test`.
+
+The project needs these tools, which the machine image provides:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off. It runs the benches at each corner and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| ngspice | every bench and the trim search |
+| tclsh 8.6 with tcltest | the trim routine and its tests |
+| sky130A under PDK_ROOT | device models (libs.tech/combined) |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply |
+| avss | ground | 0 V | analog ground and substrate |
+| vref | input | 1.2 V | bandgap reference |
+| out | output | 1.2 V | buffered reference, 10 kOhm and 20 pF load |
+| ibias | input | about 1.1 V | 5 uA sunk from the bias generator's own branch |
+| pd | input | avdd CMOS | power-down, active high |
+| trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
+
+The trim step is about 0.52 mV at 27 C. A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
+| benches/ | plain ngspice decks, one for each bench, and fixture.sp with the common surroundings |
+| trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
+| tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |

@@ -50,4 +50,4 @@ The plan was reviewed before design work by working concrete cases through it at
      - loop at ss_cold and ff_hot prints phase_margin_deg and gain_margin_db. The classab bench prints the gm of the floating PMOS and of both output devices.
      - Phase margin is 83.7 deg at ss_cold and 74.8 deg at ff_hot, gain margin 16.4 and 17.9 dB. The floating PMOS carries 1.64 uA (39 uA/V) at ss_cold, 2.54 uA (48 uA/V) at tt and 3.62 uA (54 uA/V) at ff_hot.
 
-Every result above is from ``make sim`` at the named corner, except the supply sweep (``signoff sim signoff/tutti_buffer.toml follow --corner tt --at vdd=3.0,3.3,3.6``) and the gmin-stepping runs, which were designer runs of the same follow deck.
+The rows class_ab_balance (R1, within 20 nA at tt and ff_hot), stack_headroom (R5, 0.1 V or more) and floating_pmos_current (R6, 1 uA or more) are the project's own rows in signoff/tutti_buffer.toml and are held in every ``signoff run``. Every result above is from ``make sim`` at the named corner, except the supply sweep (``signoff sim signoff/tutti_buffer.toml follow --corner tt --at vdd=3.0,3.3,3.6``) and the gmin-stepping runs, which were designer decks on the same cells and fixture.

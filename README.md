@@ -34,6 +34,14 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | Offset before trim, 30 samples | ±15.75 mV | -2.09 to 2.50 mV | | |
 | Offset after trim, 30 samples | ±0.5 mV | -0.25 to 0.29 mV | | |
 
+The project adds three rows of its own, from the design review.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Class-AB top source minus bottom sink | ±20 nA at tt and ff_hot | -1.5 nA | -22 nA (not held) | 4.7 nA |
+| Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
+| Floating PMOS current with the load | 1 uA min | 2.54 uA | 1.64 uA | 3.62 uA |
+
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The figures that are not built yet, and the one planted fault that is not caught, are listed in signoff/pending, which `make test` prints.
 
 ## Use

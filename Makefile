@@ -1,5 +1,5 @@
 config := signoff/tutti_buffer.toml
-benches := follow loop psrr short supply wakeup powerdown classab trim
+benches := follow loop psrr short supply wakeup ramp release powerdown classab trim
 corner ?= tt
 
 .PHONY: all sim test tcltest signoff pending clean $(addprefix sim-,$(benches))

@@ -1,12 +1,13 @@
 * common surroundings of the buffer benches
 
-.param code=32 supply_ac=0
+.param code=32 supply_ac=0 supply_start={vdd} ramp=1u
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 * supplies
+* the bias generator and the trim pins sit on avdd in the product, so they ramp and ripple with it
 .csparam supply={vdd} half={vdd/2}
-vavdd avdd 0 dc {vdd} ac {supply_ac}
+vavdd avdd 0 dc {vdd} ac {supply_ac} pwl(0 {supply_start} {ramp} {vdd})
 vavss avss 0 0
 
 * reference through the bandgap's output resistance
@@ -14,18 +15,18 @@ vref_source vref_s 0 1.2
 rref vref_s vref 2k
 
 * bias current from the bias generator's own supply
-vbias_supply bias_s 0 {vdd}
+vbias_supply bias_s 0 dc {vdd} ac {supply_ac} pwl(0 {supply_start} {ramp} {vdd})
 ibias bias_s ibias 5u
 rbias bias_s ibias 20meg
 cbias bias_s ibias 0.5p
 
 * trim code on the pins
-vtrim0 trim_s0 0 {b0*vdd}
-vtrim1 trim_s1 0 {b1*vdd}
-vtrim2 trim_s2 0 {b2*vdd}
-vtrim3 trim_s3 0 {b3*vdd}
-vtrim4 trim_s4 0 {b4*vdd}
-vtrim5 trim_s5 0 {b5*vdd}
+vtrim0 trim_s0 0 dc {b0*vdd} pwl(0 {b0*supply_start} {ramp} {b0*vdd})
+vtrim1 trim_s1 0 dc {b1*vdd} pwl(0 {b1*supply_start} {ramp} {b1*vdd})
+vtrim2 trim_s2 0 dc {b2*vdd} pwl(0 {b2*supply_start} {ramp} {b2*vdd})
+vtrim3 trim_s3 0 dc {b3*vdd} pwl(0 {b3*supply_start} {ramp} {b3*vdd})
+vtrim4 trim_s4 0 dc {b4*vdd} pwl(0 {b4*supply_start} {ramp} {b4*vdd})
+vtrim5 trim_s5 0 dc {b5*vdd} pwl(0 {b5*supply_start} {ramp} {b5*vdd})
 rtrim0 trim_s0 trim0 1k
 rtrim1 trim_s1 trim1 1k
 rtrim2 trim_s2 trim2 1k

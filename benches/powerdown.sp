@@ -8,6 +8,9 @@ xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffe
 vpd pd_s 0 pwl(0 0 5u 0 5.01u {vdd})
 rpd pd_s pd 1k
 
+* the trapezoidal method rings the supply current from point to point
+.option method=gear
+
 .control
 tran 10n 105u
 meas tran ipd_amps avg i(vavdd) from=55u to=105u

@@ -9,12 +9,15 @@ vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pd_s pd 1k
 
 .control
+save v(out) v(pd)
 tran 5n 42u
 meas tran release_s when v(pd)=$&half fall=1
 let final = v(out)[length(v(out))-1]
 let band_error = abs(v(out) - final)
 meas tran settled_s when band_error=1m cross=last
 let wake_us = (settled_s - release_s)*1e6
-print wake_us final
+meas tran out_peak_v max v(out) from=2u to=42u
+let overshoot_mv = (out_peak_v - final)*1000
+print wake_us final overshoot_mv
 .endc
 .end

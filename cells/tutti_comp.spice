@@ -4,7 +4,7 @@
 
 * about 1 kOhm zero, body on avss
 xrzero gn mid avss sky130_fd_pr__res_high_po w=1.41 l=3
-* 4 pF for 3.3 MHz with the pair's 85 uA/V
-xcmiller mid out sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* about 3.1 pF, 4.3 MHz with the pair's 85 uA/V and 3.3 MHz at ss and 105 C
+xcmiller mid out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 .ends tutti_comp

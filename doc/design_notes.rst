@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and fix. Figures are from the schematic, run by ``signoff sim`` on the named bench and corner, or by a designer deck on the same cells where an entry says so. No row of the specification is missed at tt, ss_cold or ff_hot, so no attempt at a missed row is recorded yet.
+Each entry is a failure met while designing, with its cause and fix. Figures are from the schematic, run by ``signoff sim`` on the named bench and corner, or by a designer deck on the same cells where an entry says so. No row of the specification is missed at tt, ss_cold or ff_hot, so no attempt at a missed row is recorded yet.
 
 Bandwidth short of 3 MHz
 ------------------------
@@ -11,24 +11,123 @@ The first loop run (loop, tt) gave 2.45 MHz with a 5 pF Miller capacitor. The in
 Trim step too large
 -------------------
 
-With 32 units in the trim reference the step was 0.69 mV (trim on two samples, and a designer deck at tt), because the step is 2 I_u / gm1 and gm1 was lower than planned. The reference diode now has 42 units, so each unit carries about 23 nA. On the 30 samples the mean step is 0.51 to 0.56 mV, the reach is 15.9 mV or more each way, and the step across the MSB is 0.29 to 0.65 mV (trim, tt).
+With 32 units in the trim reference the step was 0.69 mV (trim on two samples, and a designer deck at tt), because the step is 2 I_u / gm1 and gm1 was lower than planned. The reference diode was given 42 units, so each unit carried about 23 nA. On the 30 samples the step was then 0.48 to 0.53 mV and the step across the MSB 0.18 to 0.65 mV (trim, tt), which left the reach above code 32 short, as the next entry describes.
+
+Trim reach short above code 32
+------------------------------
+
+With 42 units and a 1.6 by 8 um NMOS copy in the trim reference, the trim bench at tt printed a reach above code 32 (reach_up_mv, offset at code 32 minus offset at code 63) of 14.94 to 16.29 mV over the 30 samples. It was under 15.25 mV on 12 of them, and a part at 15.75 mV before trim needs 15.25 mV to end within 0.5 mV. The step (step_mv, code 0 minus code 63 over 63) was 0.484 to 0.527 mV with a sigma of 1.86%, so both its mean and its spread were at fault. The first cut also claimed a reach of 15.9 mV or more each way, which no bench had printed. The bench now prints reach_down_mv, reach_up_mv, msb_step_mv and step_mv on every sample, and the rows trim_reach_down, trim_reach_up (15.25 mV or more) and trim_msb_step (within 1.0 mV) hold them.
+
+Most of the spread came from the NMOS copy, whose two devices were 12.8 um2 each. That is a threshold sigma of 2.3 mV apiece, and the lower device alone moves the current by about 1.1% at a gm/I of 4.7 /V. Designer decks on the same 30 seeds, with the copy's mismatch scaled away through its mult parameter (mult enters only the mismatch term of the kit's model), gave a step sigma of 1.08% against 1.86%, so the copy accounted for about 1.5%. With the mismatch of the PMOS diode removed as well, the sigma was 0.98%. That rest comes from the tail chain, the pair and the unit array of tutti_core, outside the trim reference.
+
+The copy was enlarged at the w/l of 0.2 that makes it one fifth of the 8 by 8 um reference, and its cascode at the w/l of 3.2. A wider copy loses its narrow-width shift, so it carries more current (0.179 of the reference at 1.6 by 8 um, 0.188 at 3.2 by 16 um and 0.192 at 4 by 20 um in nominal decks), and the number of units was raised again to bring the step back. A 4.8 by 24 um copy cannot be simulated, because the kit's NMOS models end at a length of 20 um. Each run below is ``signoff sim signoff/tutti_buffer.toml trim --corner tt`` over the 30 samples, and the sigma is that of step_mv over its mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 10 16 16 12
+
+   * - Trim reference
+     - step_mv
+     - Sigma
+     - reach_down_mv, least
+     - reach_up_mv, least
+     - msb_step_mv
+   * - 42 units, copy 1.6 by 8, cascode 6.4 by 2
+     - 0.484 to 0.527
+     - 1.86%
+     - 15.53
+     - 14.94
+     - 0.18 to 0.65
+   * - 40 units, copy 1.6 by 8, cascode 6.4 by 2
+     - 0.508 to 0.553
+     - 1.86%
+     - 16.29
+     - 15.68
+     - 0.20 to 0.68
+   * - 40 units, copy 3.2 by 16, cascode 6.4 by 2
+     - 0.543 to 0.575
+     - 1.41%
+     - 17.39
+     - 16.78
+     - 0.22 to 0.70
+   * - 40 units, copy 3.2 by 16, cascode 12.8 by 4
+     - 0.542 to 0.574
+     - 1.37%
+     - 17.38
+     - 16.76
+     - 0.22 to 0.70
+   * - 42 units, copy 3.2 by 16, cascode 12.8 by 4
+     - 0.517 to 0.546
+     - 1.37%
+     - 16.56
+     - 15.97
+     - 0.20 to 0.67
+   * - 42 units, copy 4 by 20, cascode 12.8 by 4
+     - 0.529 to 0.556
+     - 1.29%
+     - 16.89
+     - 16.34
+     - 0.21 to 0.68
+   * - 43 units, copy 4 by 20, cascode 12.8 by 4
+     - 0.517 to 0.543
+     - 1.29%
+     - 16.50
+     - 15.96
+     - 0.20 to 0.67
+
+Fewer units moved the mean step and left its spread alone. The larger copy cut the spread from 1.86% to 1.41%, and the larger cascode and the 4 by 20 um copy took it to 1.29%, of which the copy's share is now about 0.7% (designer decks as above). A still larger copy could at best reach the 0.98% set by the rest of the circuit. The design keeps 43 units with the 4 by 20 um copy under a 12.8 by 4 um cascode, which puts the step near the middle of 0.50 to 0.55 mV and leaves the reach at 15.96 mV or more. The step across the MSB is set by the units of tutti_core alone and did not change. The offset before trim stays at -2.09 to 2.50 mV and the offset after trim is -0.25 to 0.32 mV. The copy adds about 105 um2 of gate to nb, which lengthens the wake-up from 1.34, 1.37 and 1.62 us to 1.41, 1.44 and 1.74 us at tt, ss_cold and ff_hot. The figures in this entry are from the first cut's bias chain. With nb copied back from pb (see the entry on the output overshoot on wake-up) the 30 samples give a step of 0.519 to 0.540 mV, a reach of 16.56 mV or more down and 16.05 mV or more up, and an MSB step of 0.27 to 0.80 mV (trim, tt).
 
 Top source and bottom sink apart by 34 nA
 -----------------------------------------
 
 The first self-cascoded mirrors had a 16 by 6 um lower device under a 16 by 1 um upper device. follow at tt printed 34 nA between the class-AB top source and bottom sink (0.3%), which is 0.4 mV at the input, and 48 nA at ff_hot. The lower device sat at 0.12 V, deep in triode, so its conductance was about a third of the upper device's gm and the pair was barely better than one long device. Lengthening only the upper device moved the error from 34 nA to -19 nA and 11 nA (designer decks at tt) without a trend, since each change also moved the lower device's drain voltage.
 
-The fix has three parts. The lower device is now 8 by 8 um under a 32 by 2 um upper device (NMOS) and 12 by 6 um under 96 by 1 um (PMOS), which puts it just in saturation. The turnaround that makes pb has a diode-connected shift device, which brings its drain within about 0.1 V of the reference's. The PMOS reference has a 70 kOhm resistor between its drain and its gate, which brings its source-drain voltage near that of the copies at gp. follow now prints -1.5 nA at tt, 4.7 nA at ff_hot and -22 nA at ss_cold.
+The fix had three parts. The lower device became 8 by 8 um under a 32 by 2 um upper device (NMOS) and 12 by 6 um under 96 by 1 um (PMOS), which brings it to the edge of saturation. The operating point puts it 0.05 to 0.08 V (NMOS) and 0.04 V (PMOS) under Vdsat, as the lower device of a self-cascode sits, although the first cut's comments said it was in saturation. The turnaround that makes pb had a diode-connected shift device, which brought its drain within about 0.1 V of the reference's. The PMOS reference has a 70 kOhm resistor between its drain and its gate, which brings its source-drain voltage near that of the copies at gp. follow then printed -1.5 nA at tt, 4.7 nA at ff_hot and -22 nA at ss_cold. The shift device was later removed, as the entry on the output overshoot on wake-up describes.
 
 Floating PMOS below 1 uA at ss_cold
 -----------------------------------
 
 With the floating PMOS the same size as its stack diode (20 by 1 um), the classab bench printed 0.85 uA and 20 uA/V at ss_cold with the 120 uA load. The loaded output PMOS (145 uA) takes most of the translinear loop, and the floating PMOS is left with its share of the product of the two currents. Doubling the floating PMOS to 40 by 1 um raises that product, and it now carries 1.64 uA (39 uA/V) at ss_cold and 2.54 uA (48 uA/V) at tt. The cost is a higher quiescent current without load, about 68 uA in each output device against the 40 uA of the plan, and 4 uA more supply current with the load (190.7 uA at tt).
 
+Output overshoot on wake-up and on a supply ramp
+------------------------------------------------
+
+The first cut took nb, which drives the class-AB bottom sinks, the PMOS stack's sink and the trim reference, straight from the ibias diode, and pb from a turnaround below it. On wake-up nb was valid about 0.4 us before pb, whose large gate load is charged by 5 uA. The bottom sinks pulled gn and gp low while the tail and the top sources were still off, so the output PMOS drove out with the loop open. wakeup printed a peak of 1.64, 1.84 and 1.55 V at tt, ss_cold and ff_hot (overshoot_mv 445, 638 and 355). A supply ramp with pd low was worse, because nb was valid once avdd reached about 1.3 V while pb needed about 2.75 V. The new ramp bench printed a highest out of 2.44 V at tt and 2.61 V at ss_cold for a 10 us ramp, and 2.31 and 2.49 V for a 100 us ramp.
+
+Sequencing the release of pd could not cover the ramp, so nb is now copied back from pb. A PMOS copy of pb (the feeder) drives a self-cascoded NMOS diode that makes nb, so every NMOS sink, the trim reference among them, carries a fixed fraction of what the PMOS sources and the tail carry, at any supply and at any point of the wake-up. The first turnaround then sets only the level of every current and no longer the class-AB balance, so its shift device was removed. On the same cells the wakeup bench prints an overshoot of 0.03, 0.02 and 0.05 mV and the ramp bench a highest out of 1.2004 V (tt), 1.2034 V (ss_cold) and 1.2004 V (ff_hot) for the 10 us ramp. The rows wake_overshoot (50 mV or less) and supply_ramp_fast and supply_ramp_slow (1.25 V or less) hold them at every corner.
+
+The feeder's source-drain voltage decides the balance, because the top sources at gp and the feeder are both copies of pb, and a self-cascoded PMOS copy here moves by about 16 nA for each volt of drain voltage (a designer deck that swept a copy's drain at tt). With its drain on the nb diode the feeder would sit at 2.2 V against about 1.0 V at gp, and that difference would follow avdd. A PMOS cascode now holds the feeder's drain, with its gate at pcas, a node 0.7 V under pb in the reference branch, so the feeder's voltage is referred to avdd as the top sources' is. Three cascodes were tried on designer decks at the three corners. An 8 by 1 um cascode with its well on avdd left the feeder at 0.76 V and printed a top minus bottom of 18.6, 25.6 and 13.0 nA at tt, ss_cold and ff_hot. A 2 by 2 um cascode moved it the wrong way (0.48 V, 43 nA at tt), because its larger Vsg lifts the feeder's drain. A 32 by 1 um cascode in a well on its own source gives 1.06 V at tt and -3.1 to 9.6 nA at the three corners, and is kept.
+
+Turnaround headroom at ss_cold
+------------------------------
+
+The first cut's turnaround sat under a diode-connected shift device and had 0.16 V of margin at ss_cold and 3.0 V, so the class-AB balance fell to -22 nA there and to -158 nA at 2.8 V. With the shift device removed (see the entry above) its cascode has 0.48 V of margin at ss_cold, and follow prints a top minus bottom of 9.9 nA at ss_cold with avdd at 2.8 V (``signoff sim signoff/tutti_buffer.toml follow --corner ss_cold --at vdd=2.8,2.9,3.0``). class_ab_balance now holds at every corner, and class_ab_balance_low_supply holds it at ss_cold with avdd at 2.9 V.
+
+Bandwidth short of 3 MHz when hot
+---------------------------------
+
+The loop bench at ss, 3.0 V, 105 C with capacitors high (``--corner ss_cold --at temp=105``) gave 2.51 MHz, and at tt, 3.6 V and 105 C 2.79 MHz. The pair runs near weak inversion from a fixed tail current, so gm1 falls with absolute temperature. The Miller capacitor was cut from 45 by 45 um to 39 by 39 um (about 4.0 to 3.1 pF), which gives 3.29 MHz at that crossing. The lowest phase margin at the three corners and the crossings tried (ss at 105 C and 3.6 V, ff at -40 C, ff at 3.0 V) is 68.8 deg, at ff_hot. The stretch row unity_gain_bandwidth_hot prints the crossing in every run.
+
+Excursion after a short is released
+-----------------------------------
+
+The release bench shorts out through 0.5 Ohm to avss from 10 to 30 us and to avdd from 50 to 70 us. On the first cut, with the 4 pF Miller capacitor, out rose 865 mV above its level after the short to avss at tt (655 mV at ss_cold, 693 mV at ff_hot) and fell 647 mV below it after the short to avdd. Waveforms at tt show the cause. During the short to avss the clamp holds gp at 0.28 V (0.06 V at ss_cold, where gp reaches the rail before the clamp acts) with 9.40 mA in the output PMOS, and gn sits at 0.26 V. After release out rises at about 0.47 V/ns. gp is charged from gn through the floating NMOS to 0.94 V within 4 ns, and from there it climbs on the 10 uA top source alone, reaching its level after about 80 ns. The Miller capacitor also holds -0.26 V during the short against 0.39 V in normal operation, and the first stage can recharge it only at its slew rate. After the short to avdd gn must fall 2.4 V, and the capacitor's error adds to the dip.
+
+These remedies were tried on the first cut, by the release bench and designer decks at tt unless stated, and none was kept.
+
+- A 0.5 or 1 pF capacitor from gp to out cut the excursion to 555 and 465 mV, but the bandwidth fell to 2.88 and 2.60 MHz.
+- The output PMOS in a well on its own source gave 689 mV.
+- A PMOS diode from gn to gp gave 851 mV, and its drain-to-well junction is forward-biased in normal operation.
+- A catch, in which a 1 by 0.5 um sense device on gn and about 110 kOhm trip near 0.24 mA of output NMOS current and lift gp through an NMOS follower, cut the rise to 122 mV at tt, 319 mV at ss_cold and 0.3 mV at ff_hot. Out then fell below its level by 400 mV at tt and 814 mV at ff_hot instead of 276 and 623 mV, because the capacitor's error is left to the first stage, so the largest excursion fell only from 865 to 814 mV. With the switch driving gp directly, without the follower, the operating point latched with out at 0 V.
+- Pulling gn down while the catch is on cut the fall at ff_hot from 819 to 153 mV with a 55 kOhm gate resistor, but the result moved from 437 mV under to 671 mV over the level between 33 and 109 kOhm.
+- An 80 um output NMOS cut the dip after the short to avdd to 350, 460 and 13 mV, at 25 uA more supply current and with the floating PMOS at 1.25 uA at ss_cold. At 120 um with its stack diode scaled, the error at code 32 reached -1.16 mV at ff_hot and out rose 520 mV over its level after the short to avdd.
+
+With the smaller Miller capacitor and nb copied back from pb, out rises 0.92, 0.71 and 0.73 V above its level after the short to avss (tt, ss_cold, ff_hot), falls 0.24, 0.00 and 0.57 V below it, and falls 0.71, 0.49 and 0.80 V below its level after the short to avdd. It is back within 1 mV 0.24 to 0.42 us after either release. A remedy probably has to act on the compensation or on the first stage's slew current, and the finding stays open in signoff/pending.
+
 Stack-node pulls not caught
 ---------------------------
 
-The planted fault stack_pulls_missing leaves out the power-down pulls of both diode-stack nodes. It is not caught by powerdown_current at ff_hot. A designer deck on the patched cells printed an avdd current of 22 uA 0.5 us after entry, 0.95 uA after 5 us and 90 nA after 15 us, so the mean from 50 to 100 us is about 10 nA. The diode-connected stack devices discharge sp and sn within about 10 us, much faster than the milliseconds of the review's estimate. The pulls stay in the design because they cut the entry current, and the fault stays planted and listed in signoff/pending.
+The planted fault stack_pulls_missing leaves out the power-down pulls of both diode-stack nodes. It is not caught by powerdown_current at ff_hot. A designer deck on the patched cells printed an avdd current of 22 uA 0.5 us after entry, 0.97 uA after 5 us and 0.12 uA after 15 us, so the mean from 50 to 100 us is 9.5 nA against 3.9 nA without the fault (ff_hot, with nb copied back from pb). The diode-connected stack devices discharge sp and sn within about 10 us, much faster than the milliseconds of the review's estimate. The pulls stay in the design because they cut the entry current, and the fault stays planted and listed in signoff/pending.
 
 Gmin stepping in the operating point
 ------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads. Each finding below was fixed in the plan or in the first cut of the circuit. The last column gives what the named test or run shows on the schematic today.
+The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads (R1 to R6). The first cut was then reviewed from its netlists, its benches and designer decks at the three corners and the crossings (R7 to R13). Each finding below was fixed in the plan or in the circuit, except R10, which is open. The last column gives what the named test or run shows on the schematic today.
 
 .. list-table::
    :header-rows: 1
@@ -16,19 +16,19 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R1
      - follow at code 32 at tt and ff_hot, where the difference between the class-AB top source and bottom sink lands at the input (0.8 mV for each 1% of 10 uA)
      - serious
-     - Every copy is a self-cascoded pair whose lower device sits just in saturation, the turnaround has a diode shift and the PMOS reference a drain resistor, so that each copy sits near its reference's drain voltage. Lower devices are 64 to 72 um2.
-     - follow at tt and ff_hot prints error_mv and top_minus_bottom_na (within 20 nA). follow at tt with ``--at vdd=3.0,3.3,3.6``. The sigma of offset_before_mv over the trim samples against the pair and load estimate.
-     - top minus bottom is -1.5 nA at tt, 4.7 nA at ff_hot and -22 nA at ss_cold. error_mv moves from -0.32 mV at 3.0 V to -0.44 mV at 3.6 V. Offset sigma is 1.27 mV against 1.28 mV for the pair and load alone (12 mV um over 320 um2 for the pair, 8.2 mV um over 160 um2 for the load, weighted by its gm of 83 uA/V against 89 uA/V).
+     - Every copy is a self-cascoded pair with a lower device of 64 to 72 um2. The top sources and the feeder that makes nb are both copies of pb, and a cascode whose gate sits 0.7 V under pb holds the feeder's drain near gp, so the balance does not follow avdd. The bottom sinks copy nb at a drain voltage near that of its diode.
+     - follow prints error_mv and top_minus_bottom_na (within 20 nA) at every corner. follow at tt with ``--at vdd=3.0,3.3,3.6``. The sigma of offset_before_mv over the trim samples against the pair and load estimate.
+     - top minus bottom is 2.9 nA at tt, 9.6 nA at ss_cold and -3.1 nA at ff_hot. error_mv moves from -0.43 mV at 3.0 V to -0.38 mV at 3.6 V. Offset sigma is 1.67 mV. The pair and load give 1.28 mV (12 mV um over 320 um2 for the pair, 8.2 mV um over 160 um2 for the load, weighted by its gm of 83 uA/V against 89 uA/V), and top minus bottom has a sigma of 88 nA, 1.06 mV at the input (designer deck, seeds 1 to 30), which together give 1.66 mV.
    * - R2
      - trim at tt and 27 C, at code 32 and on a sample near 15 mV
      - moderate
-     - One fixed unit opposite the MSB, so the correction is (code - 32) steps. The unit reference is 42 units at 1 uA, for a step near 0.52 mV.
-     - The trim bench prints the offsets at codes 0, 31, 32 and 63 on every sample and measures code 32 again at the end. A tcltest curve has its best code at 32.
-     - On 30 samples the reach is 15.9 mV or more each way, the mean step is 0.51 to 0.56 mV and the 31 to 32 step is 0.29 to 0.65 mV.
+     - One fixed unit opposite the MSB, so the correction is (code - 32) steps. The unit reference is 43 units at 0.98 uA from a 4 by 20 um NMOS copy, for a step near 0.53 mV.
+     - The trim bench prints the offsets at codes 0, 31, 32 and 63, the reach each way, the step across the MSB and the mean step on every sample, and measures code 32 again at the end. The rows trim_reach_down, trim_reach_up and trim_msb_step hold them. A tcltest curve has its best code at 32.
+     - On 30 samples the reach is 16.56 mV or more down and 16.05 mV or more up, the mean step is 0.519 to 0.540 mV and the 31 to 32 step is 0.27 to 0.80 mV.
    * - R3
      - operating point of tutti_buffer, where the body terminal of res_high_po has no DC path
      - moderate
-     - tutti_comp has the ports avss out gn and ties the body of its res_high_po to avss. So do the two res_high_po of tutti_bias.
+     - tutti_comp has the ports avss out gn and ties the body of its res_high_po to avss. So do the four res_high_po of tutti_bias.
      - The operating point of tutti_buffer at tt logs no singular-matrix or gmin-stepping message.
      - No singular-matrix message. Dynamic gmin stepping is logged at every corner, and also for the open-loop amplifier with inm held by a source. It is ngspice's second attempt after plain Newton iteration from the zero state has failed, and it converges. This part of the test is a listed miss in signoff/pending.
    * - R4
@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - In power-down the NMOS stack node is pulled to avss and the PMOS stack node to avdd.
      - powerdown is a transient from normal operation and prints ipd_ua (mean avdd current 50 to 100 us after entry) and out_entry_max_v. The planted fault stack_pulls_missing leaves both pulls out.
-     - ipd_ua is 3.9 nA at ff_hot and 0.5 nA at tt, and out never rises above its level before entry. The planted fault is not caught by powerdown_current, because the stacks discharge their nodes within about 10 us (see signoff/pending).
+     - ipd_ua is 3.9 nA at ff_hot and 0.6 nA at tt, and out never rises above its level before entry. The planted fault is not caught by powerdown_current, because the stacks discharge their nodes within about 10 us (see signoff/pending).
    * - R5
      - tutti_classab at ss_cold, 3.0 V and -40 C, where the lower PMOS stack diode with its well on avdd leaves the stack sink in triode
      - moderate
@@ -48,6 +48,48 @@ The plan was reviewed before design work by working concrete cases through it at
      - moderate
      - Budget gm2 and both poles at the loaded point. The floating PMOS is twice as wide as its stack diode, which holds it at 1 uA or more with the load.
      - loop at ss_cold and ff_hot prints phase_margin_deg and gain_margin_db. The classab bench prints the gm of the floating PMOS and of both output devices.
-     - Phase margin is 83.7 deg at ss_cold and 74.8 deg at ff_hot, gain margin 16.4 and 17.9 dB. The floating PMOS carries 1.64 uA (39 uA/V) at ss_cold, 2.54 uA (48 uA/V) at tt and 3.62 uA (54 uA/V) at ff_hot.
+     - Phase margin is 79.4 deg at ss_cold and 68.8 deg at ff_hot, gain margin 14.8 and 15.5 dB. The floating PMOS carries 1.64 uA (39 uA/V) at ss_cold, 2.54 uA (48 uA/V) at tt and 3.62 uA (54 uA/V) at ff_hot.
+   * - R7
+     - wakeup at the three corners, where out peaked at 1.56 to 1.82 V because nb was valid 0.4 us before pb and the bottom sinks drove the output PMOS with the loop open
+     - serious
+     - nb is copied back from pb through the feeder, so no NMOS sink can run ahead of the PMOS sources and the tail.
+     - wakeup prints overshoot_mv, and the row wake_overshoot holds it at 50 mV or less at every corner.
+     - overshoot_mv is 0.01 mV at tt and ss_cold and 0.03 mV at ff_hot. wake_us is 2.41, 1.48 and 2.18 us.
+   * - R8
+     - avdd, the bias generator's supply and the trim pins ramped from 0 in 10 us with pd low, where out followed avdd to 2.2 to 2.6 V
+     - serious
+     - The fix of R7. Every sink scales with the sources at any supply, so the first stage holds gn while any current flows.
+     - The ramp bench ramps in 10 us and in 100 us with pd low and prints the highest out. The rows supply_ramp_fast and supply_ramp_slow hold it at 1.25 V (vref + 50 mV) or less at every corner.
+     - The highest out is 1.2004, 1.2021 and 1.2005 V for the 10 us ramp and 1.2011, 1.2018 and 1.1996 V for the 100 us ramp (tt, ss_cold, ff_hot).
+   * - R9
+     - trim at tt, where the reach above code 32 was 14.94 mV on one sample and under 15.25 mV on 12 of 30
+     - moderate
+     - See R2. The NMOS copy of the trim reference is larger for matching, and the number of units sets the step near 0.53 mV. The documents give the figures that the bench prints.
+     - The trim bench prints reach_down_mv and reach_up_mv on every sample, and the rows trim_reach_down and trim_reach_up hold each at 15.25 mV or more.
+     - See R2.
+   * - R10
+     - out shorted through 0.5 Ohm to avss or to avdd for 20 us and released, where out throws 0.86 V past its level
+     - moderate
+     - Open. During a short the loop saturates, gp and gn sit near a rail and the Miller capacitor holds a voltage 0.3 to 1.1 V from its normal one. After release gp climbs on the 10 uA top source alone and the first stage must recharge the capacitor at its slew rate. A catch that lifts gp once the output NMOS conducts cut the excursion above the level but deepened the one below it, and the other remedies tried cost the bandwidth or the class-AB balance (see the design notes).
+     - The release bench prints the peak excursion each way and the time back to within 1 mV after each release.
+     - After a short to avss out rises 0.92, 0.71 and 0.73 V above its level and falls 0.24, 0.00 and 0.57 V below it (tt, ss_cold, ff_hot). After a short to avdd it falls 0.71, 0.49 and 0.80 V below. It is back within 1 mV in 0.24 to 0.42 us. Listed in signoff/pending.
+   * - R11
+     - follow at ss_cold with avdd at 3.0 V and lower, where the turnaround had 0.16 V of headroom and the class-AB balance fell to -158 nA at 2.8 V
+     - moderate
+     - The turnaround's shift device is removed, since the turnaround no longer sets the balance. Its cascode has 0.48 V of margin at ss_cold. The comments give the margin of each self-cascode's lower device as the operating point shows it.
+     - follow at ss_cold, and the row class_ab_balance_low_supply at ss_cold with avdd at 2.9 V.
+     - top minus bottom is 9.9, 9.7 and 9.6 nA at ss_cold with avdd at 2.8, 2.9 and 3.0 V (``--at vdd=2.8,2.9,3.0``).
+   * - R12
+     - loop at ss, 3.0 V and 105 C (2.49 MHz) and at tt, 3.6 V and 105 C (2.77 MHz), under the 3 MHz stretch figure
+     - moderate
+     - The Miller capacitor is cut from 45 by 45 um to 39 by 39 um (about 3.1 pF).
+     - loop at the three corners and at the crossings, and the stretch row unity_gain_bandwidth_hot at ss_cold with 105 C.
+     - 3.29 MHz at ss, 3.0 V and 105 C, 3.64 MHz at tt, 3.6 V and 105 C. The lowest phase margin over the corners and the crossings run (ss at 105 C and at 3.6 V, ff at -40 C, ff at 3.0 V, tt at 3.6 V and 105 C) is 68.8 deg, at ff_hot.
+   * - R13
+     - psrr with the bias generator's supply free of ripple, and the power-down current ringing under the trapezoidal method
+     - minor
+     - The fixture feeds the bias generator and the trim pins from sources that ramp and ripple with avdd. The powerdown bench uses the gear method.
+     - psrr and powerdown at the three corners.
+     - psrr_100k_db is 58.4, 59.7 and 56.6 dB with the generator rippled. ipd_ua keeps its mean of 3.9 nA at ff_hot.
 
-The rows class_ab_balance (R1, within 20 nA at tt and ff_hot), stack_headroom (R5, 0.1 V or more) and floating_pmos_current (R6, 1 uA or more) are the project's own rows in signoff/tutti_buffer.toml and are held in every ``signoff run``. Every result above is from ``make sim`` at the named corner, except the supply sweep (``signoff sim signoff/tutti_buffer.toml follow --corner tt --at vdd=3.0,3.3,3.6``) and the gmin-stepping runs, which were designer decks on the same cells and fixture.
+The project's own rows in signoff/tutti_buffer.toml are held in every ``signoff run``: class_ab_balance at every corner and class_ab_balance_low_supply (R1, R11, within 20 nA), trim_reach_down and trim_reach_up (R2, R9, 15.25 mV or more), trim_msb_step (R2, within 1.0 mV), stack_headroom (R5, 0.1 V or more), floating_pmos_current (R6, 1 uA or more), wake_overshoot (R7, 50 mV or less), supply_ramp_fast and supply_ramp_slow (R8, 1.25 V or less), and the stretch row unity_gain_bandwidth_hot (R12). Every result above is from ``make sim`` at the named corner, except the runs given with ``--at`` (``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER --at ...``), the sigma of top minus bottom and the gmin-stepping runs, which were designer decks on the same cells and fixture.

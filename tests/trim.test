@@ -48,6 +48,14 @@ proc visits {} {
     return $::calls
 }
 
+proc spans {result} {
+    set words [list]
+    dict for {key value} [trim::reach $result] {
+        lappend words $key [format %.4f $value]
+    }
+    return $words
+}
+
 proc summary {result} {
     set words [list code [dict get $result code]]
     foreach key {after before code0 code31 code63} {
@@ -190,11 +198,41 @@ code = 24
 offset_code0_mv = -12.120000
 offset_code31_mv = 3.690000
 offset_code32_mv = 4.200000
-offset_code63_mv = 20.010000}
+offset_code63_mv = 20.010000
+reach_down_mv = -16.320000
+reach_up_mv = -15.810000
+msb_step_mv = -0.510000
+step_mv = -0.510000}
 
 test trim-5.2 {deck for one code} -body {
     expr {[trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project]
         eq [string trimright [trim::contents [file join $cases deck_code7.sp]] \n]}
 } -result 1
+
+# reach and steps
+
+test trim-6.1 {falling 0.52 mV a step, 32 units down and 31 up} -body {
+    spans [trimmed falling]
+} -result {reach_down 16.6400 reach_up 16.1200 msb_step 0.5200 step 0.5200}
+
+test trim-6.2 {rising 0.51 mV a step gives every figure negative} -body {
+    spans [trimmed rising]
+} -result {reach_down -16.3200 reach_up -15.8100 msb_step -0.5100 step -0.5100}
+
+test trim-6.3 {1.6 mV from code 31 to 32 widens the reach down only} -body {
+    spans [trimmed msb_wide]
+} -result {reach_down 17.1000 reach_up 15.5000 msb_step 1.6000 step 0.5175}
+
+test trim-6.4 {0.48 mV a step above code 32 and 0.2 mV across the msb} -body {
+    list [spans [trimmed short_upper]] [dict get [trimmed short_upper] code]
+} -result {{reach_down 16.3200 reach_up 14.8800 msb_step 0.2000 step 0.4952} 33}
+
+test trim-6.5 {a result without code 63 fails} -body {
+    trim::report [dict remove [trimmed falling] code63]
+} -returnCodes error -match glob -result {*code63*}
+
+test trim-6.6 {text in place of the offset at code 0 fails} -body {
+    trim::report [dict replace [trimmed falling] code0 22.74Warning:]
+} -returnCodes error -match glob -result {*non-numeric*}
 
 cleanupTests

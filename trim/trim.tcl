@@ -199,11 +199,23 @@ proc trim::search {measure} {
 
 # the report
 
+proc trim::reach {result} {
+    dict with result {
+        dict create \
+            reach_down [expr {$code0 - $code32}] \
+            reach_up [expr {$code32 - $code63}] \
+            msb_step [expr {$code31 - $code32}] \
+            step [expr {($code0 - $code63) / 63.0}]
+    }
+}
+
 proc trim::report {result} {
+    set result [dict merge $result [reach $result]]
     set lines [list]
     foreach {name key} {
         offset_before_mv before offset_after_mv after code code
         offset_code0_mv code0 offset_code31_mv code31 offset_code32_mv code32 offset_code63_mv code63
+        reach_down_mv reach_down reach_up_mv reach_up msb_step_mv msb_step step_mv step
     } {
         set value [dict get $result $key]
         if {$key ne "code"} {

@@ -21,5 +21,6 @@ write pair_upper {expr {4.3 - 0.5 * ($c - 32)}}
 write tie_above {expr {4.25 - 0.5 * ($c - 32)}}
 write tie_below {expr {-4.25 - 0.5 * ($c - 32)}}
 write tie_equidistant {expr {$c >= 32 ? 0.75 - 1.0 * ($c - 32) : 0.25 - 0.5 * ($c - 31)}}
+write short_upper {expr {$c >= 32 ? 0.3 - 0.48 * ($c - 32) : 0.5 - 0.52 * ($c - 31)}}
 write out_of_range {expr {20.0 - 0.5 * ($c - 32)}}
 write flat {expr {1.0}}

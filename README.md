@@ -13,36 +13,48 @@ tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, bu
               └─────────────────────────────────────────────────────┘
 ```
 
-The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. A sense resistor in each output source turns on a clamp that pulls the gate back. A Miller capacitor with a res_high_po nulling resistor compensates the loop. Every current is copied from the 5 uA reference through self-cascoded mirrors.
+The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. A sense resistor in each output source turns on a clamp that pulls the gate back. A Miller capacitor with a res_high_po nulling resistor compensates the loop.
+
+Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, run by `make sim corner=CORNER` (which calls `signoff sim` on the bench). The offset rows are 30 fixed-seed mismatch samples at tt and 27 C. Nothing has been drawn or extracted yet, so none of these figures is from an extracted layout.
+Every figure below is from the schematic, with junction areas and estimated wire loads, run by `make sim corner=CORNER` (which calls `signoff sim` on each bench). The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C. Nothing has been drawn or extracted yet, so none of these figures is from an extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.35 mV | -0.03 mV | -0.62 mV |
+| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.40 mV | -0.35 mV | -0.52 mV |
 | Open-loop DC gain | 60 dB min | 73.2 dB | 75.7 dB | 68.2 dB |
-| Unity-gain phase margin | 55 deg min | 79.4 deg | 83.7 deg | 74.8 deg |
-| Unity-gain bandwidth (stretch) | 3 MHz min | 3.25 MHz | 3.38 MHz | 3.09 MHz |
-| Supply rejection at 100 kHz (stretch) | 30 dB min | 54.3 dB | 51.6 dB | 54.1 dB |
-| Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.46 mA |
+| Unity-gain phase margin | 55 deg min | 74.2 deg | 79.4 deg | 68.8 deg |
+| Unity-gain bandwidth (stretch) | 3 MHz min | 4.29 MHz | 4.49 MHz | 4.05 MHz |
+| Supply rejection at 100 kHz (stretch) | 30 dB min | 58.4 dB | 59.7 dB | 56.6 dB |
+| Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.47 mA |
 | Short-circuit current, sinking | 4 to 16 mA | 7.66 mA | 6.43 mA | 8.28 mA |
-| Wake-up to 1 mV | 20 us max | 1.34 us | 1.37 us | 1.62 us |
-| Supply current with the 120 uA load | 440 uA max at tt | 190.7 uA | 184.2 uA | 198.3 uA |
-| Power-down supply current | 1 uA max at ff_hot | 0.5 nA | 0.5 nA | 3.9 nA |
-| Offset before trim, 30 samples | ±15.75 mV | -2.09 to 2.50 mV | | |
-| Offset after trim, 30 samples | ±0.5 mV | -0.25 to 0.29 mV | | |
+| Wake-up to 1 mV | 20 us max | 2.41 us | 1.48 us | 2.18 us |
+| Supply current with the 120 uA load | 440 uA max at tt | 196.0 uA | 189.6 uA | 203.5 uA |
+| Power-down supply current | 1 uA max at ff_hot | 0.6 nA | 0.5 nA | 3.9 nA |
+| Offset before trim, 30 samples | ±15.75 mV | -3.32 to 3.12 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.21 to 0.22 mV | | |
 
-The project adds three rows of its own, from the design review.
+The project adds rows of its own, from the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Class-AB top source minus bottom sink | ±20 nA at tt and ff_hot | -1.5 nA | -22 nA (not held) | 4.7 nA |
+| Class-AB top source minus bottom sink | ±20 nA | 2.9 nA | 9.6 nA | -3.1 nA |
+| The same at 2.9 V | ±20 nA | | 9.7 nA | |
 | Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
 | Floating PMOS current with the load | 1 uA min | 2.54 uA | 1.64 uA | 3.62 uA |
+| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.56 to 17.31 mV | | |
+| Trim reach, code 32 minus code 63 | 15.25 mV min | 16.05 to 16.80 mV | | |
+| Trim step, code 31 minus code 32 | ±1.0 mV | 0.27 to 0.80 mV | | |
+| Wake-up overshoot above the final value | 50 mV max | 0.01 mV | 0.01 mV | 0.03 mV |
+| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2004 V | 1.2021 V | 1.2005 V |
+| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2018 V | 1.1996 V |
+| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.29 MHz | |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The figures that are not built yet, and the one planted fault that is not caught, are listed in signoff/pending, which `make test` prints.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C.
+
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. After a short to avss, out rises 0.92, 0.71 and 0.73 V above its level (tt, ss_cold, ff_hot) and falls 0.24, 0.00 and 0.57 V below it. After a short to avdd it falls 0.71, 0.49 and 0.80 V below its level. It is back within 1 mV 0.24 to 0.42 us after either release. This is an open finding of the design review, listed in signoff/pending with the other figures and parts that are not built yet and the one planted fault that is not caught. `make test` prints that list.
 
 ## Use
 
@@ -74,7 +86,7 @@ The project needs these tools, which the machine image provides:
 | pd | input | avdd CMOS | power-down, active high |
 | trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
 
-The trim step is about 0.52 mV at 27 C. A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
+The trim step is about 0.53 mV at 27 C (0.519 to 0.540 mV over the 30 samples). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
 
 ## Files
 
@@ -84,5 +96,5 @@ The trim step is about 0.52 mV at 27 C. A set bit steers its units to the output
 | benches/ | plain ngspice decks, one for each bench, and fixture.sp with the common surroundings |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
 | tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration of the buffer (tutti_buffer, kind models), that of the core for its layout (tutti_core, kind analog, with no layout yet), their locked limits and the pending list |
 | doc/ | design review and design notes |

@@ -25,7 +25,7 @@ xrdrain pdrain pb avss sky130_fd_pr__res_high_po w=0.35 l=75
 xrcas pb pcas avss sky130_fd_pr__res_high_po w=0.35 l=140
 
 * nb is copied back from pb, so no nmos sink can run ahead of the pmos sources and the tail
-* the cascode, in its own well, holds the feeder's vsd within 0.25 V of the top sources' at every corner
+* the cascode, in its own well, holds the feeder's vsd within 0.3 V of the top sources' at every corner
 xpfeed_high feed pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xpfeed_cas feed_drain pb feed avdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=4 ad=13.9 as=20.9 pd=106 ps=154
 xpfeed_hold ndiode pcas feed_drain feed_drain sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6

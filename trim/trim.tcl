@@ -200,12 +200,14 @@ proc trim::search {measure} {
 # the report
 
 proc trim::reach {result} {
+    variable lowest
+    variable highest
     dict with result {
         dict create \
             reach_down [expr {$code0 - $code32}] \
             reach_up [expr {$code32 - $code63}] \
             msb_step [expr {$code31 - $code32}] \
-            step [expr {($code0 - $code63) / 63.0}]
+            step [expr {($code0 - $code63) / double($highest - $lowest)}]
     }
 }
 

@@ -1,8 +1,8 @@
 config := signoff/tutti_buffer.toml
-benches := follow loop psrr short supply wakeup ramp release powerdown classab trim
+benches := follow loop psrr short supply wakeup ramp release powerdown classab trim operating_point
 corner ?= tt
 
-.PHONY: all sim test tcltest signoff pending clean $(addprefix sim-,$(benches))
+.PHONY: all sim test tcltest signoff pending layout plots crossings clean $(addprefix sim-,$(benches))
 
 all: test
 
@@ -10,6 +10,19 @@ sim: $(addprefix sim-,$(benches))
 
 $(addprefix sim-,$(benches)): sim-%:
 	@signoff sim $(config) $* --corner $(corner) --out build/sim/$(corner)/$* | head -1
+
+# magic loads an old .mag before drawing over it, and carries on after a script error,
+# so the folder starts empty, the log is read and the gds must be new
+layout:
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/tutti_core.tcl < /dev/null > tutti_core.log 2>&1
+	@if grep -i error build/layout/tutti_core.log; then exit 1; fi
+	@test -s build/layout/tutti_core.gds
+
+plots: layout
+	$$PYTHON_EXE layout/plot.py build/layout/tutti_core.gds doc/tutti_core_layout.png
 
 tcltest:
 	tclsh tests/all.tcl
@@ -24,9 +37,12 @@ pending:
 	@echo "signoff/pending:"
 	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending || true
 
-test: tcltest
+test: tcltest layout
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+crossings: layout
+	tclsh crossings/crossings.tcl
 
 clean:
 	rm -rf build

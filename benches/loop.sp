@@ -1,5 +1,10 @@
 * loop gain of the follower, broken at the output
 
+.include cells/tutti_bias.spice
+.include cells/tutti_core.spice
+.include cells/tutti_classab.spice
+.include cells/tutti_output.spice
+.include cells/tutti_comp.spice
 .include cells/tutti_amp.spice
 .include benches/fixture.sp
 

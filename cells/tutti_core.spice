@@ -15,17 +15,74 @@ xpinp gn inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=20.9 as=26.1 p
 
 * mirror load
 * vgs at 6 uA close to the output nmos gate, so gn sits near dl
-xnload_diode dl dl avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=42 ps=84
-xnload_out gn dl avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=42 ps=84
+xnload_diode dl dl avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=21 ps=32
+xnload_out gn dl avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=21 ps=32
 
-* trim units, 2^k for bit k
+* trim units, 2^k for bit k, one instance per drawn unit
 * 0.5 by 20 um holds a 25 nA unit to about 3% sigma
-xpunit0 unit0 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpunit1 unit1 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=2 m=2
-xpunit2 unit2 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=4 m=4
-xpunit3 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=8 m=8
-xpunit4 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=16 m=16
-xpunit5 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=32 m=32
+xpunit0_1 unit0 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit1_1 unit1 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit1_2 unit1 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit2_1 unit2 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit2_2 unit2 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit2_3 unit2 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit2_4 unit2 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_1 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_2 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_3 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_4 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_5 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_6 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_7 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit3_8 unit3 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_1 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_2 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_3 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_4 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_5 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_6 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_7 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_8 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_9 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_10 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_11 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_12 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_13 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_14 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_15 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit4_16 unit4 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_1 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_2 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_3 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_4 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_5 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_6 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_7 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_8 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_9 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_10 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_11 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_12 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_13 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_14 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_15 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_16 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_17 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_18 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_19 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_20 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_21 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_22 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_23 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_24 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_25 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_26 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_27 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_28 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_29 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_30 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_31 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpunit5_32 unit5 pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * fixed unit opposite the msb, so code 32 is balanced
 xpunit_fixed unit_fixed pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6

@@ -132,7 +132,48 @@ The planted fault stack_pulls_missing leaves out the power-down pulls of both di
 Gmin stepping in the operating point
 ------------------------------------
 
-Every operating point of tutti_buffer logs ngspice's dynamic gmin stepping. Plain Newton iteration from the zero state does not converge within 500 iterations at tt, and raising the limit to 2000 removes the message at tt but not at ss_cold or ff_hot. The open-loop amplifier with inm held by a source shows the same message. No singular-matrix message appears, and the converged point matches the transient. The simulator options were left at their defaults, and the miss is listed in signoff/pending.
+Every operating point of tutti_buffer needs ngspice's dynamic gmin stepping, because plain Newton iteration from the zero state does not converge within its 100 iterations. The operating_point bench runs the operating point at code 32 and counts the messages in its log that report gmin stepping, source stepping, the transient operating point or a singular matrix. The project's row operating_point_newton holds that count at 0. ``signoff sim signoff/tutti_buffer.toml operating_point --corner CORNER`` prints 1 at tt, ss_cold and ff_hot, which is the dynamic gmin stepping, and no singular-matrix message. The row is missed and listed in signoff/pending.
+
+The cause is numerical. The figures below are from designer decks on the same cells, with the header of a signoff run and ``optran 1 0 0 0 0 0`` ahead of ``op``, which leaves plain Newton iteration as the only method and makes ngspice print the last two iterates of every node when it fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Circuit, plain Newton iteration
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tutti_buffer with the fixture
+     - 2815
+     - none in 10000
+     - 995
+   * - tutti_bias alone
+     - 84
+     - none in 100
+     - 60
+   * - PMOS reference and turnaround alone
+     - 15
+     - none in 100
+     - 10
+   * - The same with the 70 kOhm drain resistor shorted
+     - none in 100
+     - 11
+     - none in 100
+   * - The same with a single turnaround device
+     - 12
+     - 10
+     - 15
+   * - The same with a single PMOS reference device
+     - 11
+     - 29
+     - 10
+
+Where plain Newton iteration converges, it reaches the point that gmin stepping gives, with v(out) equal to 10 digits. At ss_cold the iterates of the whole buffer and of the PMOS reference repeat in a cycle. The nodes left unconverged at the limit are the midpoints of the self-cascoded copies (nturn, ntrim, tail1, tail2, spl, snh, top1, bot1) and the trim unit nodes, with iterates as far out as -1099 V (ntrim, ss_cold) and +144 V (the unit nodes, ss_cold). Each such node lies between a saturated lower device and an upper device that an iterate has turned off, so within that iterate it is held only by an output conductance and reverse junctions. Convergence of the small reference circuit flips with small changes to it (shorting the drain resistor mends ss_cold and breaks tt and ff_hot), which is the mark of a Newton path rather than of a missing DC path.
+
+The point is unique. From nodesets that put out, gn and gp at 0 V, or at avdd, or pb at 0 V and nb at avdd, plain Newton iteration with itl1 at 20000 reached the same v(out) within 0.1 uV at tt (all three) and ff_hot (one of three), and none converged within 20000 iterations at ss_cold. A transient from every node at 0 V, with avdd, the bias supply and the trim pins ramped in 10 us (``tran 0.1u 300u uic``), ends within 1 nV of the operating point at every corner. No node lacks a DC path, since no iterate reported a singular matrix, and the start-up does not depend on the starting guess.
+
+The self-cascoded copies carry the matching that the class-AB balance needs (design review, R1), so they were kept. Bench options that would hide the miss (gmin stepping turned off, a larger itl1, a looser reltol or a nodeset) are not used.
 
 Simulator settings in designer decks
 ------------------------------------

@@ -29,8 +29,8 @@ The plan was reviewed before design work by working concrete cases through it at
      - operating point of tutti_buffer, where the body terminal of res_high_po has no DC path
      - moderate
      - tutti_comp has the ports avss out gn and ties the body of its res_high_po to avss. So do the four res_high_po of tutti_bias.
-     - The operating point of tutti_buffer at tt logs no singular-matrix or gmin-stepping message.
-     - No singular-matrix message. Dynamic gmin stepping is logged at every corner, and also for the open-loop amplifier with inm held by a source. It is ngspice's second attempt after plain Newton iteration from the zero state has failed, and it converges. This part of the test is a listed miss in signoff/pending.
+     - The operating point of tutti_buffer at tt logs no singular-matrix or gmin-stepping message. The operating_point bench counts those messages, with source stepping and the transient operating point, and the row operating_point_newton holds the count at 0 at every corner.
+     - No singular-matrix message. The count is 1 at tt, ss_cold and ff_hot, which is dynamic gmin stepping after plain Newton iteration from the zero state has failed. The failure is numerical. The iterates run away on the midpoints of the self-cascoded copies and on the trim unit nodes, while every node has a DC path and the point is unique (Design notes, Gmin stepping in the operating point). The row is a listed miss in signoff/pending.
    * - R4
      - pd rises from normal operation at tt and ff_hot, where the diode-stack nodes keep the floating pair conducting between the gp and gn switches
      - serious

@@ -51,8 +51,11 @@ The project adds rows of its own, from the design review.
 | Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2004 V | 1.2021 V | 1.2005 V |
 | Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2018 V | 1.1996 V |
 | Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.29 MHz | |
+| Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C.
+
+Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
 The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. After a short to avss, out rises 0.92, 0.71 and 0.73 V above its level (tt, ss_cold, ff_hot) and falls 0.24, 0.00 and 0.57 V below it. After a short to avdd it falls 0.71, 0.49 and 0.80 V below its level. It is back within 1 mV 0.24 to 0.42 us after either release. This is an open finding of the design review, listed in signoff/pending with the other figures and parts that are not built yet and the one planted fault that is not caught. `make test` prints that list.
 
@@ -61,9 +64,10 @@ The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us 
 ```
 make sim
 make test
+make crossings
 ```
 
-`make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs and then runs `make test`.
+`make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs and then runs `make test`. `make crossings` runs the shortest bench of each block at the process, supply and temperature crossings outside the three corners (doc/crossings.rst), and CI does not run it.
 
 The project needs these tools, which the machine image provides:
 
@@ -93,8 +97,9 @@ The trim step is about 0.53 mV at 27 C (0.519 to 0.540 mV over the 30 samples). 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
-| benches/ | plain ngspice decks, one for each bench, and fixture.sp with the common surroundings |
+| benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, and the command bench that counts the fallbacks of the operating point (operating_point.tcl) |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
 | tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the configuration of the buffer (tutti_buffer, kind models), that of the core for its layout (tutti_core, kind analog, with no layout yet), their locked limits and the pending list |
-| doc/ | design review and design notes |
+| crossings/ | the configuration of the crossings (outside signoff/, so that CI does not run it) and the script that runs them and writes their tables |
+| doc/ | design review, design notes and the crossings |

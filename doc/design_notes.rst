@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and fix. Figures are from the schematic, run by ``signoff sim`` on the named bench and corner, or by a designer deck on the same cells where an entry says so. No row of the specification is missed at tt, ss_cold or ff_hot, so no attempt at a missed row is recorded yet.
+Each entry is a failure met while designing, with its cause and fix. Figures are from the schematic unless an entry says that the core was extracted, run by ``signoff sim`` on the named bench and corner, or by a designer deck on the same cells where an entry says so. No row of the specification is missed at tt, ss_cold or ff_hot, so no attempt at a missed row is recorded yet.
 
 Bandwidth short of 3 MHz
 ------------------------
@@ -124,10 +124,26 @@ These remedies were tried on the first cut, by the release bench and designer de
 
 With the smaller Miller capacitor and nb copied back from pb, out rises 0.92, 0.71 and 0.73 V above its level after the short to avss (tt, ss_cold, ff_hot), falls 0.24, 0.00 and 0.57 V below it, and falls 0.71, 0.49 and 0.80 V below its level after the short to avdd. It is back within 1 mV 0.24 to 0.42 us after either release. A remedy probably has to act on the compensation or on the first stage's slew current, and the finding stays open in signoff/pending.
 
+On the present cells ``signoff sim signoff/tutti_buffer.toml release --corner tt`` (and ``--corner ss_cold``, ``--corner ff_hot``) prints a rise of 916, 713 and 731 mV after the short to avss and a fall of 709, 493 and 801 mV after the short to avdd. A designer deck at tt that saves the inner nodes adds to the cause given above. Seventeen nanoseconds after the release from avss the output PMOS and NMOS carry 3.8 and 3.5 mA at once, because gn follows out through the Miller capacitor while gp is still climbing on the top source. After the release from avdd the capacitor's voltage moves from -0.11 V to +0.44 V within 20 ns, against -0.39 V in normal operation, while gp is still above gn and the floating PMOS conducts between them, which points to gp's gate charge reaching gn.
+
+Four more remedies were tried, each on a copy of the project holding the change and run by the release bench as above, and none was kept.
+
+- Edge catches in tutti_output. A 0.2 pF capacitor from out to a node held at avss by 100 kOhm drives an NMOS that turns on a 20 um PMOS from avdd to gp when out rises by about a threshold within 20 ns, and a mirror image pulls gn to avss when out falls. At tt out rose only 152 mV after the short to avss but then fell 531 mV below its level, and after the short to avdd it rose 801 mV above it, because the gn catch pulled the capacitor's voltage to -0.80 V. After the short to avss gp is up within 10 ns, and out then sits where gn is back at its normal 0.81 V, 0.53 V low by the capacitor's error, which the first stage removes at its slew rate of about 3 V/us.
+- Series switches between the Miller capacitor and out, opened while out is below an NMOS threshold or within a PMOS threshold of avdd, so that the capacitor keeps its charge during a short. Alone they let out rise 1559 mV after the short to avss at tt, because gn no longer follows out and nothing turns the output PMOS off.
+- The switches with the rising catch on gp. out rose 246, 334 and 84 mV and then fell 367, 218 and 553 mV after the short to avss, and fell 407, 273 and 501 mV after the short to avdd (tt, ss_cold, ff_hot). The detectors open the switches about 7 ns after out reaches avss, by which time the floating NMOS has moved gp's charge into gn and the capacitor's voltage has gone from -0.39 V to +0.02 V. After the short to avdd the switches close on a capacitor that has kept its -0.39 V, but gp's gate capacitance then shares charge with gn through the floating PMOS and the voltage reaches +0.10 V within 4 ns. On the same copy, signoff sim of loop, follow, classab, short, psrr and wakeup showed every row still held at the three corners and the bandwidth was 3.31 MHz at ss_cold and 105 C, but the supply current rose by 8 uA at tt, the power-down current was 6.43 uA at ff_hot, and the ramp bench printed a highest out of 1.69 V (10 us ramp) and 2.25 V (100 us ramp) at ss_cold, because the switches leave the loop without compensation while avdd is low.
+- The same switches opened also by a capacitor from out on each edge. They opened about 2 ns after out reached avss and the capacitor still kept only -0.13 V, and at tt out rose 328 mV after the short to avss and fell 775 mV after the short to avdd, because the switches opened again on the edge after each release and shared the capacitor's charge with gn when they closed.
+
+The best of them, the switches with the rising catch, still left 553 mV at ff_hot against the 100 mV aimed for. What is left needs the capacitor's charge held from the first nanosecond of a short, or more slew current on the error between out and vref while the two are far apart, which only the input pair in tutti_core senses.
+
 Stack-node pulls not caught
 ---------------------------
 
 The planted fault stack_pulls_missing leaves out the power-down pulls of both diode-stack nodes. It is not caught by powerdown_current at ff_hot. A designer deck on the patched cells printed an avdd current of 22 uA 0.5 us after entry, 0.97 uA after 5 us and 0.12 uA after 15 us, so the mean from 50 to 100 us is 9.5 nA against 3.9 nA without the fault (ff_hot, with nb copied back from pb). The diode-connected stack devices discharge sp and sn within about 10 us, much faster than the milliseconds of the review's estimate. The pulls stay in the design because they cut the entry current, and the fault stays planted and listed in signoff/pending.
+
+Current clamps not caught by the short-circuit rows
+---------------------------------------------------
+
+A clamp whose gate is taken from the supply side of its sense resistor was first chosen as the planted fault for the short-circuit rows, and neither side is caught. With the output PMOS clamp's gate on avdd, ``signoff run signoff/tutti_buffer.toml --only faults`` printed a source current of 10.47, 7.89 and 13.12 mA (tt, ss_cold, ff_hot), inside the 4 to 16 mA of short_source. With the output NMOS clamp's gate on avss, the short bench on a copy of the project printed a sink current of 7.69, 6.43 and 8.66 mA. The sense resistors' own degeneration and the gate swing hold most of the limit, and at ss_cold gp reaches avss before the PMOS clamp acts. The PMOS case stays planted as clamp_gate_on_supply and is listed in signoff/pending as a miss. The planted fault source_sense_bypassed wires the output PMOS's source to avdd past its sense resistor, which gives 46.2, 38.5 and 53.7 mA and fails short_source at every corner.
 
 Gmin stepping in the operating point
 ------------------------------------
@@ -174,6 +190,19 @@ Where plain Newton iteration converges, it reaches the point that gmin stepping 
 The point is unique. From nodesets that put out, gn and gp at 0 V, or at avdd, or pb at 0 V and nb at avdd, plain Newton iteration with itl1 at 20000 reached the same v(out) within 0.1 uV at tt (all three) and ff_hot (one of three), and none converged within 20000 iterations at ss_cold. A transient from every node at 0 V, with avdd, the bias supply and the trim pins ramped in 10 us (``tran 0.1u 300u uic``), ends within 1 nV of the operating point at every corner. No node lacks a DC path, since no iterate reported a singular matrix, and the start-up does not depend on the starting guess.
 
 The self-cascoded copies carry the matching that the class-AB balance needs (design review, R1), so they were kept. Bench options that would hide the miss (gmin stepping turned off, a larger itl1, a looser reltol or a nodeset) are not used.
+
+Drawing the core
+----------------
+
+layout/tutti_core.tcl places the kit's g5v0d10v5 generators and draws its own wires, metal2 across and metal3 along. Each failure below was found by ``signoff run signoff/tutti_core.toml --only drc,lvs`` on the GDS that ``make layout`` writes.
+
+- The avdd bar between the two trim columns first covered the whole gap. It came within 0.05 um of the units' gate contacts, and at 3.7 um it was wide metal, which needs 0.28 um of spacing. The columns were moved to 22 um apart, so the bar is 1.7 um wide and keeps 0.16 um from the gate contacts.
+- The middle of the trim array and the top of the tail cascode were more than 15 um from a well tap (LU.3). A tap strip runs under the avdd bar between the columns, and a second one, tied through li to the ring, runs above the tail.
+- With vias along the whole of each side, the guard rings' contacts collided at the corners (mcon spacing and metal1 width). The via runs now cover 90% of each side.
+- When the array was widened, the ring of the pair's well overlapped the avdd ring, and LVS found cs merged into avdd. The right-hand column is now placed from the avdd ring's edge.
+- The planted fault gn_via_missing passed LVS at first. Magic loaded the tutti_core.mag of the previous build from build/layout and drew over it, so the left-out via was still there. ``make layout`` now empties build/layout before it runs Magic.
+
+With the trim units drawn as 64 separate devices, each unit has its own mismatch draw. The trim bench with the core extracted (``signoff sim signoff/tutti_buffer.toml trim --corner tt -j 3``) gives an offset after trim of -0.246 to 0.273 mV, a least reach of 16.48 mV down and 16.02 mV up, and an MSB step of 0.16 to 0.67 mV over the 30 samples.
 
 Simulator settings in designer decks
 ------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads (R1 to R6). The first cut was then reviewed from its netlists, its benches and designer decks at the three corners and the crossings (R7 to R13). Each finding below was fixed in the plan or in the circuit, except R10, which is open. The last column gives what the named test or run shows on the schematic today.
+The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads (R1 to R6). The first cut was then reviewed from its netlists, its benches and designer decks at the three corners and the crossings (R7 to R13). Each finding below was fixed in the plan or in the circuit, except R10, which is open. The last column gives what the named test or run showed on the schematic, before the core was drawn. The figures with the core extracted are in the README, and those at the crossings in the crossings page.
 
 .. list-table::
    :header-rows: 1

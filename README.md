@@ -19,22 +19,22 @@ Every current is copied from the 5 uA reference through self-cascoded mirrors. T
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, run by `make sim corner=CORNER` (which calls `signoff sim` on each bench). The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C. Nothing has been drawn or extracted yet, so none of these figures is from an extracted layout.
+tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.40 mV | -0.35 mV | -0.52 mV |
+| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.40 mV | -0.35 mV | -0.51 mV |
 | Open-loop DC gain | 60 dB min | 73.2 dB | 75.7 dB | 68.2 dB |
-| Unity-gain phase margin | 55 deg min | 74.2 deg | 79.4 deg | 68.8 deg |
-| Unity-gain bandwidth (stretch) | 3 MHz min | 4.29 MHz | 4.49 MHz | 4.05 MHz |
-| Supply rejection at 100 kHz (stretch) | 30 dB min | 58.4 dB | 59.7 dB | 56.6 dB |
+| Unity-gain phase margin | 55 deg min | 72.9 deg | 78.3 deg | 67.3 deg |
+| Unity-gain bandwidth (stretch) | 3 MHz min | 4.28 MHz | 4.48 MHz | 4.03 MHz |
+| Supply rejection at 100 kHz (stretch) | 30 dB min | 57.7 dB | 59.0 dB | 56.0 dB |
 | Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.47 mA |
 | Short-circuit current, sinking | 4 to 16 mA | 7.66 mA | 6.43 mA | 8.28 mA |
-| Wake-up to 1 mV | 20 us max | 2.41 us | 1.48 us | 2.18 us |
-| Supply current with the 120 uA load | 440 uA max at tt | 196.0 uA | 189.6 uA | 203.5 uA |
-| Power-down supply current | 1 uA max at ff_hot | 0.6 nA | 0.5 nA | 3.9 nA |
-| Offset before trim, 30 samples | ±15.75 mV | -3.32 to 3.12 mV | | |
-| Offset after trim, 30 samples | ±0.5 mV | -0.21 to 0.22 mV | | |
+| Wake-up to 1 mV | 20 us max | 1.49 us | 1.52 us | 2.45 us |
+| Supply current with the 120 uA load | 440 uA max at tt | 195.9 uA | | |
+| Power-down supply current | 1 uA max at ff_hot | | | 3.9 nA |
+| Offset before trim, 30 samples | ±15.75 mV | -4.04 to 2.51 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.25 to 0.27 mV | | |
 
 The project adds rows of its own, from the design review.
 
@@ -44,30 +44,48 @@ The project adds rows of its own, from the design review.
 | The same at 2.9 V | ±20 nA | | 9.7 nA | |
 | Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
 | Floating PMOS current with the load | 1 uA min | 2.54 uA | 1.64 uA | 3.62 uA |
-| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.56 to 17.31 mV | | |
-| Trim reach, code 32 minus code 63 | 15.25 mV min | 16.05 to 16.80 mV | | |
-| Trim step, code 31 minus code 32 | ±1.0 mV | 0.27 to 0.80 mV | | |
-| Wake-up overshoot above the final value | 50 mV max | 0.01 mV | 0.01 mV | 0.03 mV |
-| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2004 V | 1.2021 V | 1.2005 V |
-| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2018 V | 1.1996 V |
-| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.29 MHz | |
+| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.48 to 17.51 mV | | |
+| Trim reach, code 32 minus code 63 | 15.25 mV min | 16.02 to 16.88 mV | | |
+| Trim step, code 31 minus code 32 | ±1.0 mV | 0.16 to 0.67 mV | | |
+| Wake-up overshoot above the final value | 50 mV max | 0.01 mV | 0.00 mV | 0.03 mV |
+| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2004 V | 1.2024 V | 1.2005 V |
+| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2020 V | 1.1996 V |
+| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.28 MHz | |
 | Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. `signoff run signoff/tutti_core.toml` holds the open-loop DC gain at 60 dB or more with only the core extracted, and gives the same 73.2, 75.7 and 68.2 dB. The crossings outside the three corners are in doc/crossings.rst, and no row is missed there.
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. After a short to avss, out rises 0.92, 0.71 and 0.73 V above its level (tt, ss_cold, ff_hot) and falls 0.24, 0.00 and 0.57 V below it. After a short to avdd it falls 0.71, 0.49 and 0.80 V below its level. It is back within 1 mV 0.24 to 0.42 us after either release. This is an open finding of the design review, listed in signoff/pending with the other figures and parts that are not built yet and the one planted fault that is not caught. `make test` prints that list.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. On the schematic, out rises 0.92, 0.71 and 0.73 V above its level after a short to avss (tt, ss_cold, ff_hot) and falls 0.71, 0.49 and 0.80 V below it after a short to avdd, against 0.1 V aimed for. This is an open finding of the design review, listed in signoff/pending with the other figures and parts that are not built yet and the two planted faults that are not caught. `make test` prints that list.
+
+## Layout
+
+The core is drawn by layout/tutti_core.tcl, a Magic script that places the kit's g5v0d10v5 device generators and draws its own wires. `make layout` writes build/layout/tutti_core.gds, which signoff checks in Magic and KLayout DRC and matches against cells/tutti_core.spice before it extracts the netlist that the benches simulate. The core measures about 110 by 109 um, 12000 um2 (tutti_core.area_um2 from `signoff run signoff/tutti_core.toml`).
+
+![tutti_core layout](doc/tutti_core_layout.png)
+
+The avdd well on the left holds the 64 trim units in two columns, the trim switches and bit inverters below them, and the tail at the bottom. The input pair sits in a well of its own on the common source, at the bottom right, with the NMOS mirror load and the inverters' NMOS halves in one substrate ring above it.
+
+| Group | Arrangement |
+|---|---|
+| input pair | one row of 16 fingers, aabbbbaaaabbbbaa, with a shorted dummy finger at each end |
+| mirror load | abba fingers with shorted dummies at the ends |
+| tail | the two pb units side by side on a shared source, their cascodes in abba fingers |
+| trim units | 64 units in two columns of 32 with a dummy at each column end; every bit's units are placed in pairs that are point-symmetric about the array's centre, and bit 0 and the fixed unit share the middle pair |
+| wells | an n-tap ring round each well, a tap strip through the middle of the trim array, and a p-tap ring round the NMOS |
 
 ## Use
 
 ```
 make sim
 make test
+make layout
+make plots
 make crossings
 ```
 
-`make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs and then runs `make test`. `make crossings` runs the shortest bench of each block at the process, supply and temperature crossings outside the three corners (doc/crossings.rst), and CI does not run it.
+`make layout` draws the core, and `make plots` writes the layout plot from its GDS. `make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs, fails if a tool of the machine image is missing, and then runs `make test`, which draws the core before sign-off. `make crossings` runs the shortest bench of each block at the process, supply and temperature crossings outside the three corners (doc/crossings.rst), and CI does not run it.
 
 The project needs these tools, which the machine image provides:
 
@@ -76,7 +94,10 @@ The project needs these tools, which the machine image provides:
 | signoff | the project's sign-off. It runs the benches at each corner and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice | every bench and the trim search |
 | tclsh 8.6 with tcltest | the trim routine and its tests |
-| sky130A under PDK_ROOT | device models (libs.tech/combined) |
+| Magic | draws the core from the kit's device generators, DRC and extraction |
+| Netgen | LVS of the core, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and the layout plot through $PYTHON_EXE's klayout module |
+| sky130A under PDK_ROOT | device models (libs.tech/combined) and the Magic technology (libs.tech/magic) |
 
 ## Pins
 
@@ -90,7 +111,7 @@ The project needs these tools, which the machine image provides:
 | pd | input | avdd CMOS | power-down, active high |
 | trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
 
-The trim step is about 0.53 mV at 27 C (0.519 to 0.540 mV over the 30 samples). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
+The trim step is about 0.53 mV at 27 C (0.520 to 0.545 mV over the 30 samples, core extracted, `signoff sim signoff/tutti_buffer.toml trim --corner tt`). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
 
 ## Files
 
@@ -99,7 +120,8 @@ The trim step is about 0.53 mV at 27 C (0.519 to 0.540 mV over the 30 samples). 
 | cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
 | benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, and the command bench that counts the fallbacks of the operating point (operating_point.tcl) |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
-| tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | the configuration of the buffer (tutti_buffer, kind models), that of the core for its layout (tutti_core, kind analog, with no layout yet), their locked limits and the pending list |
+| tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ (circuit faults for tutti_buffer, a layout fault for tutti_core) |
+| layout/ | the Magic script that draws the core (tutti_core.tcl) and the script that plots a GDS (plot.py) |
+| signoff/ | the configuration of the buffer (tutti_buffer, kind models), that of the drawn core (tutti_core, kind analog), their locked limits and the pending list |
 | crossings/ | the configuration of the crossings (outside signoff/, so that CI does not run it) and the script that runs them and writes their tables |
-| doc/ | design review, design notes and the crossings |
+| doc/ | design review, design notes, the crossings and the layout plot |

@@ -2,7 +2,7 @@ config := signoff/tutti_buffer.toml
 benches := follow loop psrr short supply wakeup ramp release powerdown classab trim operating_point
 corner ?= tt
 
-.PHONY: all sim test tcltest signoff pending layout plots crossings clean $(addprefix sim-,$(benches))
+.PHONY: all sim test tcltest signoff pending layout model plots crossings clean $(addprefix sim-,$(benches))
 
 all: test
 
@@ -21,10 +21,31 @@ layout:
 	@if grep -i error build/layout/tutti_core.log; then exit 1; fi
 	@test -s build/layout/tutti_core.gds
 
-plots: layout
-	$$PYTHON_EXE layout/plot.py build/layout/tutti_core.gds doc/tutti_core_layout.png
+model:
+	@rm -rf build/model
+	@mkdir -p build/model
+	openvaf model/tutti_buffer.va -o build/model/tutti_buffer.osdi
 
-tcltest:
+plot_benches := loop psrr wakeup noise trim_sweep load_line model
+corners := tt ss_cold ff_hot
+
+# fresh runs of the curves' benches at each corner, drawn with matplotlib from a venv of its own
+plots: layout model build/venv/bin/python
+	@rm -rf build/plots
+	@for corner in $(corners); do for bench in $(plot_benches); do \
+	  mkdir -p build/plots/$$corner; \
+	  echo "signoff sim $(config) $$bench --corner $$corner"; \
+	  signoff sim $(config) $$bench --corner $$corner --out build/plots/$$corner/$$bench \
+	    > build/plots/$$corner/$$bench.log 2>&1 || { tail -3 build/plots/$$corner/$$bench.log; exit 1; }; \
+	done; done
+	build/venv/bin/python plots/curves.py build/plots doc
+	build/venv/bin/python layout/plot.py build/layout/tutti_core.gds doc/tutti_core_layout.png
+
+build/venv/bin/python: plots/requirements.txt
+	$$PYTHON_EXE -m venv --system-site-packages build/venv
+	build/venv/bin/pip install -q -r plots/requirements.txt
+
+tcltest: model
 	tclsh tests/all.tcl
 
 signoff:
@@ -37,7 +58,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending || true
 
-test: tcltest layout
+test: layout model tcltest
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

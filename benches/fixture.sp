@@ -1,6 +1,6 @@
 * common surroundings of the buffer benches
 
-.param code=32 supply_ac=0 supply_start={vdd} ramp=1u
+.param code=32 supply_ac=0 supply_start={vdd} ramp=1u vref_start=1.2 vref_edge=1u vref_ac=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
@@ -10,8 +10,8 @@
 vavdd avdd 0 dc {vdd} ac {supply_ac} pwl(0 {supply_start} {ramp} {vdd})
 vavss avss 0 0
 
-* reference through the bandgap's output resistance
-vref_source vref_s 0 1.2
+* reference through the bandgap's output resistance, stepped from vref_start by the step bench
+vref_source vref_s 0 dc 1.2 ac {vref_ac} pwl(0 {vref_start} {vref_edge} {vref_start} {vref_edge+10n} 1.2)
 rref vref_s vref 2k
 
 * bias current from the bias generator's own supply

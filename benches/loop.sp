@@ -31,5 +31,6 @@ let phase_margin_deg = 180 + phase_ugb
 let ugb_mhz = ugb_hz/1e6
 let gain_margin_db = -gain_f180
 print dc_gain_db ugb_mhz phase_margin_deg gain_margin_db
+wrdata loop.txt gain_db phase_deg
 .endc
 .end

@@ -14,5 +14,6 @@ ac dec 20 10 10meg
 let rejection_db = -db(v(out)/v(avdd))
 meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_1k_db find rejection_db at=1k
+wrdata psrr.txt rejection_db
 .endc
 .end

@@ -12,6 +12,7 @@ rpd pd_s pd 1k
 op
 let idd_ua = -i(vavdd)*1e6
 let load_ua = v(out)/10k*1e6
-print idd_ua load_ua
+let ibias_v = v(ibias)
+print idd_ua load_ua ibias_v
 .endc
 .end

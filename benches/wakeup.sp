@@ -19,5 +19,6 @@ let wake_us = (settled_s - release_s)*1e6
 meas tran out_peak_v max v(out) from=2u to=42u
 let overshoot_mv = (out_peak_v - final)*1000
 print wake_us final overshoot_mv
+wrdata wakeup.txt v(out) v(pd)
 .endc
 .end

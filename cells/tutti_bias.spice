@@ -42,6 +42,10 @@ xntrim_low ntrim nb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1
 xntrim_cas pt nb ntrim avss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.71 as=3.71 pd=26.2 ps=26.2
 xptrim pt pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=43 m=43
 
+* mos capacitor on the trim line, which grows as the units turn on during wake-up, so their common
+* current rises slowly enough for the mirror load to follow and out dips by less than 1 mV
+xpcap_pt avdd pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=4 ad=14.5 as=21.8 pd=102 ps=153
+
 * power-down inverter
 xpinv pdb pd avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xninv pdb pd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -191,6 +191,11 @@ The point is unique. From nodesets that put out, gn and gp at 0 V, or at avdd, o
 
 The self-cascoded copies carry the matching that the class-AB balance needs (design review, R1), so they were kept. Bench options that would hide the miss (gmin stepping turned off, a larger itl1, a looser reltol or a nodeset) are not used.
 
+Dip on wake-up when the trim units turn on
+------------------------------------------
+
+With the core extracted, the wakeup bench gave 2.45 us at ff_hot against 1.49 us at tt, and the first model missed its row there (-37%). A designer deck at ff_hot showed out within 0.1 mV of its final value 1.8 us after release, then a dip of 1.21 mV at 2.4 us. The trim line pt falls from avdd on the 0.98 uA of the trim reference only after nb has settled, and the units turn on together when it passes about 2.68 V. Their common current enters gn directly and dl through the mirror load, whose pole delays the diode side, so gn takes the difference for some tens of nanoseconds and out dips. A PMOS capacitor on pt, gate on pt and the rest on avdd, is off while pt is near avdd and inverts as the units turn on, so it slows pt only where the units take their current. The designer deck at ff_hot gave a dip of 0.84, 0.60 and 0.33 mV with 500, 1000 and 2000 um2 (w 25, 50 and 100 um, l 20 um). The 2000 um2 device is kept in tutti_bias. ``signoff sim signoff/tutti_buffer.toml wakeup`` then gives 1.49, 1.52 and 1.38 us at tt, ss_cold and ff_hot, and the bias generator's and the core's figures alone set the wake-up at every corner.
+
 Drawing the core
 ----------------
 

@@ -9,7 +9,7 @@ source [file join [file dirname $here] trim trim_bench.tcl]
 
 proc curve {name} {
     set points [dict create]
-    foreach line [split [trim::contents [file join $::cases $name.txt]] \n] {
+    foreach line [split [results::contents [file join $::cases $name.txt]] \n] {
         if {[string trim $line] ne "" && ![string match "#*" $line]} {
             lassign $line code offset
             dict set points $code $offset
@@ -153,39 +153,39 @@ test trim-3.2 {equal offsets, either order} -body {
 # result files
 
 test trim-4.1 {offset read from an ngspice log} -body {
-    trim::read_result [file join $cases ngspice_ok_log.txt]
+    results::figure [file join $cases ngspice_ok_log.txt] offset_mv
 } -result -1.539657289
 
 test trim-4.2 {offset read from one printed line} -body {
-    list [trim::parse "offset_mv = 2.1024294774e+00"] [trim::parse "  offset_mv = -7.5e-04  "]
+    list [results::parse "offset_mv = 2.1024294774e+00" offset_mv] [results::parse "  offset_mv = -7.5e-04  " offset_mv]
 } -result {2.1024294774 -0.00075}
 
 test trim-4.3 {a missing result fails} -body {
-    trim::read_result [file join $cases absent.log]
+    results::figure [file join $cases absent.log] offset_mv
 } -returnCodes error -match glob -result {the result */absent.log is missing}
 
 test trim-4.4 {text in place of the number fails} -body {
-    trim::read_result [file join $cases garbled_text_log.txt]
+    results::figure [file join $cases garbled_text_log.txt] offset_mv
 } -returnCodes error -result {offset_mv is not a number ("-1.5396Warning:")}
 
 test trim-4.5 {a result line with no number fails} -body {
-    trim::read_result [file join $cases no_number_log.txt]
+    results::figure [file join $cases no_number_log.txt] offset_mv
 } -returnCodes error -result {garbled result line "offset_mv ="}
 
 test trim-4.6 {a result printed twice fails} -body {
-    trim::read_result [file join $cases twice_log.txt]
+    results::figure [file join $cases twice_log.txt] offset_mv
 } -returnCodes error -result {offset_mv appears 2 times in the result}
 
 test trim-4.7 {an ngspice error fails} -body {
-    trim::read_result [file join $cases ngspice_error_log.txt]
+    results::figure [file join $cases ngspice_error_log.txt] offset_mv
 } -returnCodes error -result {ngspice: Error: Could not find include file /work/sample/missing.spice}
 
 test trim-4.8 {a log without the result fails} -body {
-    trim::parse "Warning from checkvalid: vector offset_mv is not available or has zero length."
+    results::parse "Warning from checkvalid: vector offset_mv is not available or has zero length." offset_mv
 } -returnCodes error -result {the result holds no offset_mv}
 
 test trim-4.9 {nan in place of the number fails} -body {
-    trim::parse "offset_mv = nan"
+    results::parse "offset_mv = nan" offset_mv
 } -returnCodes error -result {offset_mv is not a number ("nan")}
 
 # report and deck
@@ -206,7 +206,7 @@ step_mv = -0.510000}
 
 test trim-5.2 {deck for one code} -body {
     expr {[trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project]
-        eq [string trimright [trim::contents [file join $cases deck_code7.sp]] \n]}
+        eq [string trimright [results::contents [file join $cases deck_code7.sp]] \n]}
 } -result 1
 
 # reach and steps

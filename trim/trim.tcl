@@ -1,89 +1,17 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches results.tcl]
+
 namespace eval trim {
     variable lowest 0
     variable highest 63
     variable centre 32
     variable tolerance_mv 0.001
-
-    # ngspice lines that void a run
-    variable faults {
-        {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)}
-        {^\s*error:}
-        {simulation\(s\) aborted}
-        {interrupted due to error}
-        {Timestep too small}
-        {no such command}
-        {Unable to open input file}
-        {^Undefined parameter}
-        {^Too (few|many) parameters for subcircuit}
-    }
-}
-
-proc trim::number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc trim::finite {value} {
-    expr {[string is double -strict $value] && $value > -1e300 && $value < 1e300}
-}
-
-# reading one result
-
-proc trim::parse {text {name offset_mv}} {
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)(.*)$} $line -> word rest] || ![string equal -nocase $word $name]} {
-            continue
-        }
-        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value]} {
-            error "garbled result line \"[string trim $line]\""
-        }
-        if {![number $value] || [scan $value %g real] != 1 || ![finite $real]} {
-            error "$name is not a number (\"$value\")"
-        }
-        lappend values $real
-    }
-    switch [llength $values] {
-        0 {error "the result holds no $name"}
-        1 {return [lindex $values 0]}
-        default {error "$name appears [llength $values] times in the result"}
-    }
-}
-
-proc trim::log_error {text} {
-    variable faults
-    foreach line [split $text \n] {
-        foreach pattern $faults {
-            if {[regexp $pattern $line]} {
-                return [string trim $line]
-            }
-        }
-    }
-    return ""
-}
-
-proc trim::contents {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc trim::read_result {path {name offset_mv}} {
-    if {![file isfile $path]} {
-        error "the result $path is missing"
-    }
-    set text [contents $path]
-    set fault [log_error $text]
-    if {$fault ne ""} {
-        error "ngspice: $fault"
-    }
-    parse $text $name
 }
 
 # the search
 
 # Codes are ranked by |offset|, then by distance from code 32, then by the code
 # itself, so the pick never depends on the order in which codes were measured.
+
 proc trim::rank {code offset} {
     variable centre
     list [expr {abs($offset)}] [expr {abs($code - $centre)}] $code
@@ -120,7 +48,7 @@ proc trim::predict {code offset step low high} {
         return ""
     }
     set guess [expr {$code - $offset / $step}]
-    if {![finite $guess]} {
+    if {![results::finite $guess]} {
         return ""
     }
     clamp [expr {round($guess)}] $low $high
@@ -128,7 +56,7 @@ proc trim::predict {code offset step low high} {
 
 proc trim::call {measure code} {
     set offset [{*}$measure $code]
-    if {![finite $offset]} {
+    if {![results::finite $offset]} {
         error "code $code gave no offset (\"$offset\")"
     }
     expr {double($offset)}

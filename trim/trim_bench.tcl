@@ -45,7 +45,7 @@ proc trim::bench::measure {root header netlist folder code} {
         exec stdbuf -oL ngspice -b $deck < /dev/null >& $log
     } trap CHILDSTATUS {- options} {
         set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2] at code $code"
-        if {[file isfile $log] && [set cause [trim::log_error [trim::contents $log]]] ne ""} {
+        if {[file isfile $log] && [set cause [results::log_error [results::contents $log]]] ne ""} {
             append reason " ($cause)"
         }
         error "$reason, see $log"
@@ -57,10 +57,10 @@ proc trim::bench::measure {root header netlist folder code} {
         cd $previous
     }
 
-    if {[catch {trim::read_result $log} offset]} {
+    if {[catch {results::figure $log offset_mv} offset]} {
         error "code $code: $offset, see $log"
     }
-    if {[string match "*Transient op finished*" [trim::contents $log]]} {
+    if {[string match "*Transient op finished*" [results::contents $log]]} {
         puts stderr "trim: code $code converged only through the transient operating point"
     }
     return $offset

@@ -1,0 +1,32 @@
+* bias generator waking into the core and class-ab stage, loop open
+
+.include cells/tutti_amp.spice
+.include benches/fixture.sp
+
+xdut avdd avss vref vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_amp
+vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rpd pd_s pd 1k
+
+.control
+save v(pd) v(xdut.pb) v(xdut.nb) v(xdut.pt)
+tran 5n 22u
+meas tran release_s when v(pd)=$&half fall=1
+meas tran pb_final find v(xdut.pb) at=21.9u
+meas tran nb_final find v(xdut.nb) at=21.9u
+meas tran pt_final find v(xdut.pt) at=21.9u
+
+* ready once the tail and the sinks are within a tenth of their swing
+* pt is printed too, but the units of code 32 cancel while it settles
+let pb_away = abs(v(xdut.pb) - pb_final) - 0.1*($&supply - pb_final)
+let nb_away = abs(v(xdut.nb) - nb_final) - 0.1*nb_final
+let pt_away = abs(v(xdut.pt) - pt_final) - 0.1*($&supply - pt_final)
+meas tran pb_ready_s when pb_away=0 cross=last
+meas tran nb_ready_s when nb_away=0 cross=last
+meas tran pt_ready_s when pt_away=0 cross=last
+let pb_ready_us = (pb_ready_s - release_s)*1e6
+let nb_ready_us = (nb_ready_s - release_s)*1e6
+let pt_ready_us = (pt_ready_s - release_s)*1e6
+let bias_ready_us = max(pb_ready_us, nb_ready_us)
+print pb_ready_us nb_ready_us pt_ready_us bias_ready_us
+.endc
+.end

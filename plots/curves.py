@@ -1,0 +1,119 @@
+"""Draw the datasheet's curves from the runs that make plots leaves in build/plots."""
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+runs, out = sys.argv[1], sys.argv[2]
+corners = {"tt": "tt, 3.3 V, 27 C", "ss_cold": "ss, 3.0 V, -40 C", "ff_hot": "ff, 3.6 V, 105 C"}
+colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+def table(corner, bench, name, subfolder=""):
+    pattern = os.path.join(runs, corner, bench, "spec", bench, corner, subfolder, name)
+    paths = glob.glob(pattern)
+    if len(paths) != 1:
+        sys.exit(f"curves: {pattern} matches {len(paths)} files")
+    data = numpy.loadtxt(paths[0], ndmin=2)
+    if data.size == 0:
+        sys.exit(f"curves: {paths[0]} is empty")
+    return data
+
+
+def figure(height=3.4):
+    fig, axes = plt.subplots(figsize=(6.4, height), dpi=110)
+    axes.grid(True, which="both", alpha=0.3)
+    return fig, axes
+
+
+def save(fig, name):
+    path = os.path.join(out, name)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    if os.path.getsize(path) > 400_000:
+        sys.exit(f"curves: {path} is over 400 kB")
+
+
+# loop gain and phase
+fig, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=110, sharex=True)
+for corner, label in corners.items():
+    data = table(corner, "loop", "loop.txt")
+    frequency, gain_db, phase_deg = data[:, 0], data[:, 1], data[:, 3]
+    below = numpy.argmax(gain_db < 0)
+    share = gain_db[below - 1] / (gain_db[below - 1] - gain_db[below])
+    unity = frequency[below - 1] * (frequency[below] / frequency[below - 1]) ** share
+    margin = 180 + phase_deg[below - 1] + share * (phase_deg[below] - phase_deg[below - 1])
+    gain.semilogx(frequency, gain_db, color=colours[corner], label=label)
+    phase.semilogx(frequency, phase_deg, color=colours[corner],
+                   label=f"{label}, margin {margin:.1f} deg at {unity / 1e6:.2f} MHz")
+for axes in (gain, phase):
+    axes.grid(True, which="both", alpha=0.3)
+gain.set_ylabel("loop gain (dB)")
+gain.set_ylim(-60, 90)
+gain.legend(fontsize=8)
+phase.set_ylabel("phase (deg)")
+phase.set_ylim(-270, 0)
+phase.set_xlabel("frequency (Hz)")
+phase.legend(fontsize=7)
+save(fig, "loop_gain.png")
+
+# wake-up, transistors and model
+fig, axes = figure()
+for corner, label in corners.items():
+    data = table(corner, "wakeup", "wakeup.txt")
+    axes.plot(data[:, 0] * 1e6, data[:, 1], color=colours[corner], label=f"{label}, transistors")
+    model = table(corner, "model", "wakeup.txt", "wakeup_model")
+    axes.plot(model[:, 0] * 1e6, model[:, 1], color=colours[corner], linestyle="--", label=f"{label}, model")
+axes.set_xlim(1.5, 6)
+axes.set_xlabel("time (us), pd released at 2 us")
+axes.set_ylabel("out (V)")
+axes.legend(fontsize=7)
+save(fig, "wake_up.png")
+
+# supply rejection
+fig, axes = figure()
+for corner, label in corners.items():
+    data = table(corner, "psrr", "psrr.txt")
+    axes.semilogx(data[:, 0], data[:, 1], color=colours[corner], label=label)
+axes.set_xlabel("frequency (Hz)")
+axes.set_ylabel("supply rejection (dB)")
+axes.legend(fontsize=8)
+save(fig, "supply_rejection.png")
+
+# output noise
+fig, axes = figure()
+for corner, label in corners.items():
+    data = table(corner, "noise", "noise.txt")
+    axes.loglog(data[:, 0], data[:, 1] * 1e9, color=colours[corner], label=label)
+axes.set_xlabel("frequency (Hz)")
+axes.set_ylabel("output noise (nV/rtHz)")
+axes.legend(fontsize=8)
+save(fig, "noise.png")
+
+# offset against code
+fig, axes = figure()
+for corner, label in corners.items():
+    data = table(corner, "trim_sweep", "trim_sweep.txt")
+    axes.plot(data[:, 0], data[:, 1], marker=".", color=colours[corner], label=label)
+axes.set_xlabel("trim code")
+axes.set_ylabel("out - vref (mV)")
+axes.legend(fontsize=8)
+save(fig, "trim.png")
+
+# output current against out
+fig, axes = figure()
+for corner, label in corners.items():
+    data = table(corner, "load_line", "load_line.txt")
+    axes.plot(data[:, 0], data[:, 1], color=colours[corner], label=label)
+axes.axhline(0, color="black", linewidth=0.5)
+axes.set_xlabel("out held at (V)")
+axes.set_ylabel("current out of the pin (mA)")
+axes.legend(fontsize=8)
+save(fig, "output_current.png")

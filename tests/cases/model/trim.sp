@@ -1,0 +1,16 @@
+* offset of the model at one code
+
+.include cells/tutti_buffer.spice
+.include benches/fixture.sp
+.param vdd=3.3
+
+xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer
+vpd pd_s 0 0
+rpd pd_s pd 1k
+
+.control
+op
+let offset_mv = (v(out) - v(vref))*1000
+print offset_mv
+.endc
+.end

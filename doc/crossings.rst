@@ -96,7 +96,7 @@ The bias generator is also exercised by powerdown (4.3 s), whose one row is give
 Use
 ---
 
-``make crossings`` empties build/crossings/ and runs every bench at every crossing, one run at a time, in about 160 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, every missed row with its command and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
+``make crossings`` empties build/crossings/ and runs every bench at every crossing, one run at a time, in about 200 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, every missed row with its command and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
 
 A run that ends without a figure, prints a figure that is not a number, crashes, or exits with an error while no row is missed counts as failed, and ``make crossings`` then exits non-zero. ``signoff sim`` exits with status 1 for a missed row as well, so the script tells the two apart by the row lines it prints. A missed row is printed as ``row NAME, missed`` in the run's output and again in the summary, and the table marks the figure, but it is not a failed run. ``make crossings`` exits 0 when rows are missed and every run printed its figures.
 
@@ -108,8 +108,8 @@ Results
 Every figure below is from ``make crossings``, with tutti_core extracted and the other four blocks on the schematic. No row is missed at any crossing and every run printed its figures. The nearest figures to their limits are these:
 
 * class_ab_balance, top minus bottom is 19.4 nA at ss_rc_low_m40c_3v0 against 20 nA. At the same crossing with the supply at 2.9 V (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold_rc_low --at temp=-40 --at vdd=2.9``) it is 19.56 nA. At ss_cold itself it is 9.57 nA (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold --at temp=-40 --at vdd=3.0``), so the low resistors move it by about 10 nA at the slow corner.
-* unity_gain_bandwidth (stretch), the bandwidth is 3.28 MHz at ss_105c_3v0 and ss_105c_3v6 and 3.33 MHz at ff_rc_high_105c_3v6 against 3 MHz. High capacitors at 105 C set it, whatever the process.
-* phase_margin, the least is 68.6 deg at ff_105c_3v0 against 55 deg, and 65 deg or more holds at every crossing.
+* unity_gain_bandwidth (stretch), the bandwidth is 3.27 MHz at ff_rc_high_105c_3v6 and 3.28 MHz at ss_105c_3v0 and ss_105c_3v6 against 3 MHz. High capacitors at 105 C set it, whatever the process.
+* phase_margin, the least is 68.7 deg at ff_105c_3v0 against 55 deg, and 65 deg or more holds at every crossing.
 * short_sink, the least is 5.24 mA at ss_105c_3v0 against 4 mA.
 
 The rows follow_tt, class_ab_balance_low_supply and unity_gain_bandwidth_hot name one corner in signoff/tutti_buffer.toml. ``signoff sim`` judges every row of a bench at whatever corner it runs, so they are shown at every crossing, and none is missed.

@@ -13,13 +13,15 @@ tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, bu
               └─────────────────────────────────────────────────────┘
 ```
 
+The full characteristics, the trim routine, the power-down behaviour and the model are in the datasheet (doc/datasheet.rst). The buffer holds no logic of its own, since pd and the trim code come from the PMIC's registers, so there is no logic bench, logic flow or logic fault.
+
 The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. A sense resistor in each output source turns on a clamp that pulls the gate back. A Miller capacitor with a res_high_po nulling resistor compensates the loop.
 
 Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up.
 
 ## Results
 
-tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own.
+tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted, except the model's row, which compares the Verilog-A model with the same transistors. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -30,11 +32,12 @@ tutti_core is drawn and extracted, and the other four blocks are simulated from 
 | Supply rejection at 100 kHz (stretch) | 30 dB min | 57.7 dB | 59.0 dB | 56.0 dB |
 | Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.47 mA |
 | Short-circuit current, sinking | 4 to 16 mA | 7.66 mA | 6.43 mA | 8.28 mA |
-| Wake-up to 1 mV | 20 us max | 1.49 us | 1.52 us | 2.45 us |
+| Wake-up to 1 mV | 20 us max | 1.49 us | 1.52 us | 1.38 us |
 | Supply current with the 120 uA load | 440 uA max at tt | 195.9 uA | | |
 | Power-down supply current | 1 uA max at ff_hot | | | 3.9 nA |
-| Offset before trim, 30 samples | ±15.75 mV | -4.04 to 2.51 mV | | |
-| Offset after trim, 30 samples | ±0.5 mV | -0.25 to 0.27 mV | | |
+| Offset before trim, 30 samples | ±15.75 mV | -4.88 to 2.63 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.18 to 0.21 mV | | |
+| Model wake-up against transistors (model) | ±20% | 7.2% | 12.5% | 10.8% |
 
 The project adds rows of its own, from the design review.
 
@@ -44,12 +47,12 @@ The project adds rows of its own, from the design review.
 | The same at 2.9 V | ±20 nA | | 9.7 nA | |
 | Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
 | Floating PMOS current with the load | 1 uA min | 2.54 uA | 1.64 uA | 3.62 uA |
-| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.48 to 17.51 mV | | |
-| Trim reach, code 32 minus code 63 | 15.25 mV min | 16.02 to 16.88 mV | | |
-| Trim step, code 31 minus code 32 | ±1.0 mV | 0.16 to 0.67 mV | | |
-| Wake-up overshoot above the final value | 50 mV max | 0.01 mV | 0.00 mV | 0.03 mV |
-| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2004 V | 1.2024 V | 1.2005 V |
-| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2020 V | 1.1996 V |
+| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.41 to 17.41 mV | | |
+| Trim reach, code 32 minus code 63 | 15.25 mV min | 15.96 to 16.94 mV | | |
+| Trim step, code 31 minus code 32 | ±1.0 mV | 0.24 to 0.83 mV | | |
+| Wake-up overshoot above the final value | 50 mV max | 0.03 mV | 0.03 mV | 0.06 mV |
+| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2005 V | 1.2026 V | 1.2007 V |
+| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2019 V | 1.1996 V |
 | Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.28 MHz | |
 | Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
 
@@ -57,7 +60,11 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capac
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. On the schematic, out rises 0.92, 0.71 and 0.73 V above its level after a short to avss (tt, ss_cold, ff_hot) and falls 0.71, 0.49 and 0.80 V below it after a short to avdd, against 0.1 V aimed for. This is an open finding of the design review, listed in signoff/pending with the other figures and parts that are not built yet and the two planted faults that are not caught. `make test` prints that list.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. On the schematic, out rises 0.92, 0.71 and 0.73 V above its level after a short to avss (tt, ss_cold, ff_hot) and falls 0.71, 0.49 and 0.80 V below it after a short to avdd, against 0.1 V aimed for. This is an open finding of the design review, listed in signoff/pending with the parts that belong to a later release and the two planted faults that are not caught. `make test` prints that list.
+
+## Model
+
+model/tutti_buffer.va is a continuous-time Verilog-A model of the whole buffer for OpenVAF, with the ports of tutti_buffer. It holds the DC gain and two poles, the slew rate, the input offset against trim code, the current limit each way, the wake-up from pd and the power-down response with the weak pull-down, and the supply current in both states. The model bench (model/model_bench.tcl) fits its parameters at each corner from the loop, follow, short, step, bias_wake, supply, powerdown and pulldown benches, then runs the wakeup bench with the transistors and with the model. The fitted parameters at each corner are in the datasheet.
 
 ## Layout
 
@@ -81,11 +88,12 @@ The avdd well on the left holds the 64 trim units in two columns, the trim switc
 make sim
 make test
 make layout
+make model
 make plots
 make crossings
 ```
 
-`make layout` draws the core, and `make plots` writes the layout plot from its GDS. `make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs, fails if a tool of the machine image is missing, and then runs `make test`, which draws the core before sign-off. `make crossings` runs the shortest bench of each block at the process, supply and temperature crossings outside the three corners (doc/crossings.rst), and CI does not run it.
+`make layout` draws the core and `make model` compiles the model to build/model/tutti_buffer.osdi, which every simulation loads. `make plots` runs the datasheet's benches afresh at each corner and draws its curves and the layout plot into doc/, with matplotlib from a venv in build/venv that it installs from plots/requirements.txt. `make sim` runs every bench at tt (`corner=ss_cold` or `corner=ff_hot` for the others) and prints its figures. `make test` runs the Tcl tests of the trim routine, then `signoff run` on each configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs the Debian packages that it needs, fails if a tool of the machine image is missing, and then runs `make test`, which draws the core before sign-off. `make crossings` runs the shortest bench of each block at the process, supply and temperature crossings outside the three corners (doc/crossings.rst), and CI does not run it.
 
 The project needs these tools, which the machine image provides:
 
@@ -97,6 +105,7 @@ The project needs these tools, which the machine image provides:
 | Magic | draws the core from the kit's device generators, DRC and extraction |
 | Netgen | LVS of the core, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff, and the layout plot through $PYTHON_EXE's klayout module |
+| OpenVAF | compiles the Verilog-A model |
 | sky130A under PDK_ROOT | device models (libs.tech/combined) and the Magic technology (libs.tech/magic) |
 
 ## Pins
@@ -111,17 +120,19 @@ The project needs these tools, which the machine image provides:
 | pd | input | avdd CMOS | power-down, active high |
 | trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
 
-The trim step is about 0.53 mV at 27 C (0.520 to 0.545 mV over the 30 samples, core extracted, `signoff sim signoff/tutti_buffer.toml trim --corner tt`). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
+The trim step is about 0.53 mV at 27 C (0.515 to 0.545 mV over the 30 samples, core extracted, in the same run). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
-| benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, and the command bench that counts the fallbacks of the operating point (operating_point.tcl) |
+| benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, the command bench that counts the fallbacks of the operating point (operating_point.tcl), and the reading of ngspice results that the command benches share (results.tcl) |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
-| tests/ | tcltest cases of the trim routine, their inputs in tests/cases/, and planted faults in tests/faults/ (circuit faults for tutti_buffer, a layout fault for tutti_core) |
+| model/ | the Verilog-A model, its subcircuit wrapper, the fit (fit.tcl) and the model bench (model_bench.tcl) |
+| plots/ | the script that draws the datasheet's curves and its one requirement |
+| tests/ | tcltest cases of the trim routine and the model, their inputs in tests/cases/, and planted faults in tests/faults/ (circuit faults for tutti_buffer, a layout fault for tutti_core) |
 | layout/ | the Magic script that draws the core (tutti_core.tcl) and the script that plots a GDS (plot.py) |
 | signoff/ | the configuration of the buffer (tutti_buffer, kind models), that of the drawn core (tutti_core, kind analog), their locked limits and the pending list |
 | crossings/ | the configuration of the crossings (outside signoff/, so that CI does not run it) and the script that runs them and writes their tables |
-| doc/ | design review, design notes, the crossings and the layout plot |
+| doc/ | the datasheet with its curves and the layout plot, the design review, the design notes and the crossings |

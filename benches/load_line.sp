@@ -11,7 +11,7 @@ vhold out 0 0
 
 .control
 dc vhold 0 $&supply 0.02
-let output_ma = (i(vhold) - v(out)/10k)*1000
+let output_ma = (i(vhold) + v(out)/10k)*1000
 wrdata load_line.txt output_ma
 meas dc source_ma find output_ma at=0
 meas dc sink_ma find output_ma at=$&supply

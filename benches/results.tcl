@@ -79,3 +79,31 @@ proc results::figure {path name {copies 0}} {
     }
     parse $text $name $copies
 }
+
+# one ngspice run of a deck written into folder, which leaves NAME.sp and NAME.log there
+# ngspice is line-buffered so that a message on stderr cannot land inside a printed number
+proc results::simulate {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set previous [pwd]
+    cd $folder
+    try {
+        exec stdbuf -oL ngspice -b $deck < /dev/null >& $log
+    } trap CHILDSTATUS {- options} {
+        set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2] in $name"
+        if {[file isfile $log] && [set cause [log_error [contents $log]]] ne ""} {
+            append reason " ($cause)"
+        }
+        error "$reason, see $log"
+    } trap CHILDKILLED {- options} {
+        error "ngspice was killed by [lindex [dict get $options -errorcode] 2] in $name, see $log"
+    } trap POSIX {message} {
+        error "ngspice could not be started: $message"
+    } finally {
+        cd $previous
+    }
+    return $log
+}

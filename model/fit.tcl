@@ -30,9 +30,9 @@ proc model::deck {path circuit {params {}} {levels 1}} {
             }
             continue
         }
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
-            lappend out ".include \"[file join $root $path]\""
-            if {$path eq "benches/fixture.sp"} {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> included]} {
+            lappend out ".include \"[file join $root $included]\""
+            if {$included eq "benches/fixture.sp"} {
                 foreach {name value} $params {
                     lappend out ".param $name=$value"
                 }
@@ -73,26 +73,7 @@ proc model::behavioural {header parameters {osdi ""}} {
 proc model::simulate {folder name text figures} {
     set folder [file join $folder $name]
     file mkdir $folder
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    set previous [pwd]
-    cd $folder
-    try {
-        exec stdbuf -oL ngspice -b $deck < /dev/null >& $log
-    } trap CHILDSTATUS {- options} {
-        set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2] in $name"
-        if {[file isfile $log] && [set cause [results::log_error [results::contents $log]]] ne ""} {
-            append reason " ($cause)"
-        }
-        error "$reason, see $log"
-    } trap POSIX {message} {
-        error "ngspice could not be started: $message"
-    } finally {
-        cd $previous
-    }
+    set log [results::simulate $folder $name $text]
     set values {}
     foreach figure $figures {
         if {[catch {results::figure $log $figure 1} value]} {

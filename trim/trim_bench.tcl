@@ -32,31 +32,7 @@ proc trim::bench::deck {code header netlist root} {
 proc trim::bench::measure {root header netlist folder code} {
     variable count
     set name [format point%02d_code%d [incr count] $code]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel [deck $code $header $netlist $root]
-    close $channel
-
-    # Line-buffer ngspice so that a message on stderr cannot land inside a printed number.
-    set previous [pwd]
-    cd $folder
-    try {
-        exec stdbuf -oL ngspice -b $deck < /dev/null >& $log
-    } trap CHILDSTATUS {- options} {
-        set reason "ngspice exited with status [lindex [dict get $options -errorcode] 2] at code $code"
-        if {[file isfile $log] && [set cause [results::log_error [results::contents $log]]] ne ""} {
-            append reason " ($cause)"
-        }
-        error "$reason, see $log"
-    } trap CHILDKILLED {- options} {
-        error "ngspice was killed by [lindex [dict get $options -errorcode] 2] at code $code, see $log"
-    } trap POSIX {message} {
-        error "ngspice could not be started: $message"
-    } finally {
-        cd $previous
-    }
-
+    set log [results::simulate $folder $name [deck $code $header $netlist $root]]
     if {[catch {results::figure $log offset_mv} offset]} {
         error "code $code: $offset, see $log"
     }

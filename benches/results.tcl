@@ -107,3 +107,21 @@ proc results::simulate {folder name text} {
     }
     return $log
 }
+
+# the buffer as a follower with pd low, the netlist from signoff and the levels above from root
+proc results::follower {header netlist root {params {}}} {
+    set lines {}
+    foreach path [list $header $netlist \
+            [file join $root cells tutti_amp.spice] \
+            [file join $root cells tutti_buffer.spice] \
+            [file join $root benches fixture.sp]] {
+        lappend lines ".include \"$path\""
+    }
+    foreach {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines \
+        "xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer" \
+        "vpd pd_s 0 0" \
+        "rpd pd_s pd 1k"
+}

@@ -41,6 +41,19 @@ def save(fig, name):
         sys.exit(f"curves: {path} is over 400 kB")
 
 
+def corner_curves(bench, name, xlabel, ylabel, scale=1.0, axis=None, **style):
+    """One curve a corner from the first two columns of a bench's table."""
+    fig, axes = figure()
+    draw = getattr(axes, axis or "plot")
+    for corner, label in corners.items():
+        data = table(corner, bench, name)
+        draw(data[:, 0], data[:, 1] * scale, color=colours[corner], label=label, **style)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=8)
+    return fig, axes
+
+
 # loop gain and phase
 fig, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=110, sharex=True)
 for corner, label in corners.items():
@@ -77,43 +90,16 @@ axes.set_ylabel("out (V)")
 axes.legend(fontsize=7)
 save(fig, "wake_up.png")
 
-# supply rejection
-fig, axes = figure()
-for corner, label in corners.items():
-    data = table(corner, "psrr", "psrr.txt")
-    axes.semilogx(data[:, 0], data[:, 1], color=colours[corner], label=label)
-axes.set_xlabel("frequency (Hz)")
-axes.set_ylabel("supply rejection (dB)")
-axes.legend(fontsize=8)
+# supply rejection, noise, offset against code, output current
+fig, axes = corner_curves("psrr", "psrr.txt", "frequency (Hz)", "supply rejection (dB)", axis="semilogx")
 save(fig, "supply_rejection.png")
 
-# output noise
-fig, axes = figure()
-for corner, label in corners.items():
-    data = table(corner, "noise", "noise.txt")
-    axes.loglog(data[:, 0], data[:, 1] * 1e9, color=colours[corner], label=label)
-axes.set_xlabel("frequency (Hz)")
-axes.set_ylabel("output noise (nV/rtHz)")
-axes.legend(fontsize=8)
+fig, axes = corner_curves("noise", "noise.txt", "frequency (Hz)", "output noise (nV/rtHz)", scale=1e9, axis="loglog")
 save(fig, "noise.png")
 
-# offset against code
-fig, axes = figure()
-for corner, label in corners.items():
-    data = table(corner, "trim_sweep", "trim_sweep.txt")
-    axes.plot(data[:, 0], data[:, 1], marker=".", color=colours[corner], label=label)
-axes.set_xlabel("trim code")
-axes.set_ylabel("out - vref (mV)")
-axes.legend(fontsize=8)
+fig, axes = corner_curves("trim_sweep", "trim_sweep.txt", "trim code", "out - vref (mV)", marker=".")
 save(fig, "trim.png")
 
-# output current against out
-fig, axes = figure()
-for corner, label in corners.items():
-    data = table(corner, "load_line", "load_line.txt")
-    axes.plot(data[:, 0], data[:, 1], color=colours[corner], label=label)
+fig, axes = corner_curves("load_line", "load_line.txt", "out held at (V)", "current out of the pin (mA)")
 axes.axhline(0, color="black", linewidth=0.5)
-axes.set_xlabel("out held at (V)")
-axes.set_ylabel("current out of the pin (mA)")
-axes.legend(fontsize=8)
 save(fig, "output_current.png")

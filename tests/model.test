@@ -48,7 +48,7 @@ test model-1.3 {the offset at code 32 is the fitted one} -body {
 # garbled fit inputs
 
 test model-2.1 {a loop figure that is not a number fails} -body {
-    results::figure [file join $here cases model garbled_loop.log] phase_margin_deg 1
+    results::figure [file join $here cases model garbled_loop_log.txt] phase_margin_deg 1
 } -returnCodes error -result {phase_margin_deg is not a number ("-nan")}
 
 test model-2.2 {a phase margin that no two-pole loop gives fails} -body {

@@ -8,18 +8,8 @@ namespace eval trim::bench {
 }
 
 proc trim::bench::deck {code header netlist root} {
-    set lines [list "* trim point, code $code"]
-    foreach path [list $header $netlist \
-            [file join $root cells tutti_amp.spice] \
-            [file join $root cells tutti_buffer.spice] \
-            [file join $root benches fixture.sp]] {
-        lappend lines ".include \"$path\""
-    }
+    set lines [list "* trim point, code $code" {*}[results::follower $header $netlist $root [list code $code]]]
     lappend lines \
-        ".param code=$code" \
-        "xdut avdd avss vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_buffer" \
-        "vpd pd_s 0 0" \
-        "rpd pd_s pd 1k" \
         ".control" \
         "op" \
         "let offset_mv = (v(out) - v(vref)) * 1000" \

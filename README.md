@@ -127,7 +127,7 @@ The trim step is about 0.53 mV at 27 C (0.515 to 0.545 mV over the 30 samples, c
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
-| benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, the command bench that counts the fallbacks of the operating point (operating_point.tcl), and the reading of ngspice results that the command benches share (results.tcl) |
+| benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, the command bench that counts the fallbacks of the operating point (operating_point.tcl), and what the command benches share (results.tcl): the follower deck, the ngspice run and the reading of its results |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
 | model/ | the Verilog-A model, its subcircuit wrapper, the fit (fit.tcl) and the model bench (model_bench.tcl) |
 | plots/ | the script that draws the datasheet's curves and its one requirement |

@@ -44,5 +44,12 @@ let release_supply_dip_mv = (supply_final_v - supply_low_v)*1000
 let release_supply_peak_mv = (supply_high_v - supply_final_v)*1000
 let release_supply_settle_us = (supply_settled_s - supply_release_s)*1e6
 print release_supply_dip_mv release_supply_peak_mv release_supply_settle_us supply_final_v
+
+* largest of the four excursions, and the slower return
+let ground_mv = release_ground_peak_mv*(release_ground_peak_mv ge release_ground_dip_mv) + release_ground_dip_mv*(release_ground_peak_mv lt release_ground_dip_mv)
+let supply_mv = release_supply_dip_mv*(release_supply_dip_mv ge release_supply_peak_mv) + release_supply_peak_mv*(release_supply_dip_mv lt release_supply_peak_mv)
+let release_excursion_mv = ground_mv*(ground_mv ge supply_mv) + supply_mv*(ground_mv lt supply_mv)
+let release_settle_us = release_ground_settle_us*(release_ground_settle_us ge release_supply_settle_us) + release_supply_settle_us*(release_ground_settle_us lt release_supply_settle_us)
+print release_excursion_mv release_settle_us
 .endc
 .end

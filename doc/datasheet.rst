@@ -266,6 +266,20 @@ The design review adds rows of its own, held in the same run.
      - 1.2019
      - V
      - E
+   * - Largest excursion after a short is released
+     - 100 max
+     - 746
+     - 962
+     - 962
+     - mV
+     - E, missed
+   * - Release of a short to within 1 mV
+     - 1 max
+     - 0.33
+     - 0.39
+     - 0.40
+     - us
+     - E
    * - Unity-gain bandwidth at ss_cold and 105 C (stretch)
      - 3 min
      - 
@@ -343,7 +357,7 @@ When pd falls, pb settles first and nb, which is copied back from pb, follows, s
 Short circuit and release
 -------------------------
 
-A sense resistor in each output device's source turns on a clamp that pulls the gate back, which limits the current to 7.9 to 9.4 mA sourcing and 6.4 to 8.3 mA sinking. After a short is released, out throws 0.71 to 0.92 V past its level and is back within 1 mV in 0.24 to 0.42 us (the release bench on the schematic, before the core was drawn). This is an open finding of the design review and is listed in signoff/pending.
+A sense resistor in each output device's source turns on a clamp that pulls the gate back, which limits the current to 7.9 to 9.4 mA sourcing and 6.4 to 8.3 mA sinking. After a short is released, out moves 746 to 962 mV from its level at the three corners and is back within 1 mV in 0.33 to 0.40 us (release_excursion and release_settle in the signoff run). The design review aims at 100 mV, so release_excursion is missed and listed in signoff/pending.
 
 Model
 -----
@@ -437,6 +451,6 @@ Open items
 These are listed in signoff/pending and printed by every ``make test``.
 
 - The operating point needs ngspice's dynamic gmin stepping at every corner. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
-- out throws 0.71 to 0.92 V past its level after a short is released, against 0.1 V aimed for.
+- out moves up to 962 mV from its level after a short is released, against the 100 mV of release_excursion.
 - Two planted circuit faults are not caught: the class-AB stack-node pulls left out, and the output PMOS clamp's gate taken from avdd.
 - The trimmed temperature-drift row and the 2.5 V output option belong to a later release.

@@ -135,6 +135,107 @@ Four more remedies were tried, each on a copy of the project holding the change 
 
 The best of them, the switches with the rising catch, still left 553 mV at ff_hot against the 100 mV aimed for. What is left needs the capacitor's charge held from the first nanosecond of a short, or more slew current on the error between out and vref while the two are far apart, which only the input pair in tutti_core senses.
 
+With the core extracted, ``signoff sim signoff/tutti_buffer.toml release --corner tt`` (and ``--corner ss_cold``, ``--corner ff_hot``) printed the four excursions in the first row of the table below on the cells before the release catch. The dip after the short to avss is 512 mV at ff_hot because gn sits at 0.59 V there during the short, which leaves the Miller capacitor 1.1 V from its working voltage.
+
+Release catch
+~~~~~~~~~~~~~
+
+A release catch for each output device was tried in tutti_classab, with out as a port of the block, and was not kept (see the crossings below). In normal operation it draws only its bias currents, and it acts only when an output device carries far more than its quiescent current while out moves fast.
+
+On the source side a 1/120 replica of the output PMOS raises a flag when gp is far below its working level. A 0.2 pF capacitor from out into a biased NMOS diode senses a rising edge, and its current, mirrored 3 to 1 through the flag's switch and 2.5 to 1 into gp, lifts gp in proportion to the rise of out. Once gp passes gp_ref, a PMOS diode at the loaded density of the output PMOS, an NMOS pair steers the same current into a pull-down on gp, so gp settles at gp_ref while the edge lasts. A second edge detector, which trips when out rises faster than about 0.1 V/ns, closes a switch to a gn ceiling, a 200 um NMOS diode. gn then stays near its working level while out rises, and the Miller capacitor takes its working voltage.
+
+On the sink side a 1/20 replica of the output NMOS flags a sink current far above quiescent. A 0.29 pF capacitor from out into a biased PMOS diode senses a falling edge, and its current, mirrored 30 to 1 past a 70 uA dead zone, pulls gn down through an NMOS diode twice the width of the output NMOS. gn so falls further than out, which brings the capacitor from its short-circuit voltage towards its working one, and the diode ends the pull near the working level of gn.
+
+The lift and the pull have dead zones above their idle currents and the ceiling's switch is open at idle, so neither catch moves a gate during a short, and short prints the same limits as before. The flags, edge diodes, detector and reference draw about 21 uA, so supply prints 218.0 uA at tt against 196.0 uA before.
+
+With the catch, ``signoff run signoff/tutti_buffer.toml`` met every row of the three corners but operating_point_newton, and gave a largest excursion of 170.8, 117.9 and 206.9 mV.
+
+Candidates
+~~~~~~~~~~
+
+Eight candidate circuits were tried, all in tutti_classab. Candidates 4 and 8 were run by ``signoff sim signoff/tutti_buffer.toml release --corner CORNER``. The others were run by a designer deck with the extracted core and the release bench's shorts cut to 0.5 us (to avss) and 3 us (to avdd), which gives 966, 189, 785 and 0 mV at tt on the cells before the catch. Each cell of the table gives the rise and the dip after the short to avss, then the dip and the rise after the short to avdd, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Cells
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Before the catch, signoff sim
+     - 962, 191, 792, 0
+     - 746, 1, 548, 0
+     - 780, 512, 900, 0
+   * - 1, ceiling-driven lift
+     - 94, 165, 876, 0
+     - 366, 4, 629, 0
+     - 0, 938, 993, 0
+   * - 2, lift steered at a reference
+     - 385, 7, 872, 0
+     - 678, 0, 630, 0
+     - 0, 406, 981, 1
+   * - 3, edge-driven lift
+     - 0, 167, 838, 0
+     - 37, 14, 599, 0
+     - 4, 231, 945, 1
+   * - 4, with the falling-edge pull, signoff sim
+     - 0, 152, 209, 9
+     - 72, 4, 159, 41
+     - 18, 217, 177, 93
+   * - 5, dead zone on the ceiling
+     - 112, 196, 211, 2
+     - 0, 64, 160, 2
+     - 113, 425, 181, 68
+   * - 6, 600 um ceiling on its own edge
+     - 19, 194, 206, 1
+     - 123, 46, 161, 9
+     - 0, 558, 177, 78
+   * - 7, ceiling switched as logic, 400 um
+     - 159, 5, 167, 44
+     - 226, 3, 129, 53
+     - 125, 10, 146, 154
+   * - 8, 200 um ceiling, signoff sim
+     - 0, 57, 171, 53
+     - 75, 2, 118, 72
+     - 0, 110, 140, 207
+
+1. The flag's switch enabled a 200 um NMOS diode on gn, whose current was mirrored 1 to 2 into gp. At ff_hot gn sits at 0.59 V during the short, within reach of the diode, so the mirrored current lifted gp during the short and the source current fell to 0.22 mA. At tt gp overshot to 3.28 V and the output PMOS was off for 30 ns while the load discharged out.
+2. The lift of candidate 1 was steered off at a gp reference, first the PMOS stack's midpoint and then a diode of its own, with a 20 uA dead zone. gn reaches the ceiling only after out has risen 0.6 to 1.3 V, so the lift starts late. gp overshot its reference because its rise kicks sp, a node fed by 5 uA, through the floating PMOS's well, and the floating PMOS then stops pulling gp down.
+3. The lift was driven by a rising edge on out, and the ceiling was switched by the same edge current through a 40 um NMOS. A 1 pF capacitor on sp held the kick to 0.12 V. It had no sink side, so the dips after the short to avdd stayed.
+4. The falling-edge pull was added, mirrored 20 to 1 past a dead zone. The release figures fell to 209, 159 and 217 mV, but the buffer latched. follow printed an error of 2051, 1750 and 2350 mV, loop found no unity-gain crossing, wakeup an overshoot of 80, 67 and 102 mV, and ramp a highest out of 3.55 V at ff_hot for the 10 us ramp (each ``signoff sim`` of that bench at the three corners). The ceiling's idle current, 20 times the edge diode's bias and about 25 uA by design, exceeds the first stage's 10 uA. With out high and gp low the flag stays up, the ceiling holds gn down and the output PMOS stays on.
+5. A 50 uA source on the ceiling's node was added as a dead zone. An operating point started from the latched state by a nodeset returned to out at 1.1996 V at tt and ff_hot. The dead zone raised the ceiling, which held gn about 0.35 V above its working level at ff_hot and left the Miller capacitor short by 0.36 V.
+6. The ceiling got its own edge detector, 600 um and a 100 uA dead zone, gp_ref was moved to the loaded density, the steering pair was made to pull gp down to gp_ref, and the fall mirror was raised to 30 to 1. gp then lands within 20 mV of its level. At tt gn was kicked up by 70 mV when the ceiling opened, because the dead-zone source lifts the ceiling's node and the 600 um device couples it into gn. At ff_hot the lift ended with out at 1.08 V and gn 0.27 V above its working level, and out fell 558 mV.
+7. The second edge current drives an NMOS against a 10 uA source, and a CMOS inverter closes the ceiling's 80 um switch, so the ceiling has no idle current and no dead zone. With a 400 um ceiling, which sits below the working level of gn at low current, the ceiling held gn low after the lift, the output PMOS stayed on and out crept up for 10 ns while the detector stayed tripped. With a detector of twice that gain the ceiling never opened and out ran to 3.1 V, and with a stronger load it never closed.
+8. Candidate 7 with a 200 um ceiling, which stays above the working level of gn as the edge ends. It was the best of the eight. Its first version loaded pb and nb with about 1500 um2 of long-channel gate in its bias devices, which delayed the bias line's wake-up, and wakeup printed 2.41 to 2.44 us. The larger bias devices are now 1 um long, and the capacitor on sp was dropped because the steering pair already holds gp. The table gives this version.
+
+Three idealized experiments in designer decks, with elements that are not circuits, bound the problem. An ideal diode that held gp within 1.0 V of avdd during the short to avdd pulled gn down with it through the floating PMOS, cut the sink current to about 4.9 mA and left out 495 mV high after release. The same clamp 0.5, 0.65 and 0.8 V under avdd gave 346, 150 and 251 mV at tt and 426, 228 and 105 mV at ss_cold, so a fixed gate level during the short cannot serve every corner. A current into gn of 100 uA, a smooth function of out minus vref past 70 mV, as a first stage with more slew current would give, raised the largest excursion at tt to 1274 mV on the cells before the catch and to 551 mV with the first version of candidate 8, because it drives the Miller capacitor further from its working voltage during the short and only acts on the way back once out has crossed vref.
+
+With candidate 8, the release bench on the extracted core prints 171, 118 and 207 mV for the largest of the four excursions at tt, ss_cold and ff_hot, against 962, 746 and 900 mV before, and out is back within 1 mV after 0.27 to 0.37 us. follow, loop, short, wakeup, ramp, powerdown, supply, classab and psrr still meet every row at the three corners (``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER``), and loop at ss_cold and 105 C gives 3.28 MHz. The aim of 100 mV is not reached. After the short to avss at ss_cold gp must climb from the rail, so the lift ends 75 mV late, and at ff_hot the ceiling holds gn above its working level and out dips 110 mV. After the short to avdd the pull hands over with out 0.1 to 0.2 V above its level and gn above its working level, because the pull follows the edge and weakens as the fall slows. At ff_hot out is still 207 mV high 20 ns after the release, where the bench starts to look for a rise. The first stage then recharges the Miller capacitor at 10 uA, about 3.2 V/us, and out falls through its level to 118 to 171 mV below it. What is left is set by how precisely a catch lands, since the first stage removes any error in the capacitor's voltage only at its slew rate. The idealized slew current did not help, so more slew on the error between out and vref alone is not a remedy on these cells.
+
+Candidate 8 did not hold at the crossings. ``make crossings``, with release added to its benches, on the cells with the catch, gave these largest excursions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Crossing
+     - Largest excursion
+   * - ss_105c_3v0, ss_105c_3v6
+     - 275.9, 277.3 mV
+   * - ff_m40c_3v0, ff_m40c_3v6
+     - 205.1, 146.0 mV
+   * - ff_105c_3v0
+     - 343.4 mV
+   * - tt_m40c_3v0, tt_105c_3v6
+     - 155.3, 237.2 mV
+   * - ss_rc_low_m40c_3v0
+     - 220.3 mV
+   * - ff_rc_high_105c_3v6
+     - 528.8 mV
+
+In the same run loop at tt_105c_3v6 gave a unity-gain bandwidth of 2.06 MHz against 3.63 MHz without the catch, and both the bandwidth rows were missed there. The loop gain from 0.2 to 5 MHz was ragged, rising from -0.8 dB at 2.37 MHz to +1.3 dB at 3.76 MHz with the phase jumping by 20 to 40 deg between points, and the sparse solver gave the same curve. At that crossing the operating point left the nodes behind the flags' switches (source_enable at 0.45 V, sink_enable at 2.97 V, catch_tail at 2.22 V) held only by the leakage of devices that are off. The catch was therefore removed and tutti_classab is as it was before it. A catch that can be kept must give every such node a defined level while it is idle, and must land gp and gn at levels that track the process and temperature of the output devices.
+
 Stack-node pulls not caught
 ---------------------------
 
@@ -190,6 +291,78 @@ Where plain Newton iteration converges, it reaches the point that gmin stepping 
 The point is unique. From nodesets that put out, gn and gp at 0 V, or at avdd, or pb at 0 V and nb at avdd, plain Newton iteration with itl1 at 20000 reached the same v(out) within 0.1 uV at tt (all three) and ff_hot (one of three), and none converged within 20000 iterations at ss_cold. A transient from every node at 0 V, with avdd, the bias supply and the trim pins ramped in 10 us (``tran 0.1u 300u uic``), ends within 1 nV of the operating point at every corner. No node lacks a DC path, since no iterate reported a singular matrix, and the start-up does not depend on the starting guess.
 
 The self-cascoded copies carry the matching that the class-AB balance needs (design review, R1), so they were kept. Bench options that would hide the miss (gmin stepping turned off, a larger itl1, a looser reltol or a nodeset) are not used.
+
+The runaway midpoints and unit nodes follow the class-AB drive rather than lead it. A Verilog-A probe compiled with OpenVAF, whose analog block prints its node voltages at every load, gives the iterates one by one. In tutti_bias alone at tt, pb settles within 6 iterations while nb and pt cycle with the feeder's stack (feed and feed_drain reach 129 V and 350 V) until iteration 77. In the buffer at tt the loop soon sits at out near 3.26 V with gn and gp near 0 V. From there gn climbs for a few iterates and then jumps with gp (to 397 V at iteration 31), and the midpoints and unit nodes run away in the iterates that follow. Plain Newton iteration converged at iteration 1793 only after gn came down from 3.4 V with gp between 2.2 and 2.4 V.
+
+Below its operating level, gn lets the floating NMOS pull gp onto gn in triode, so the output PMOS is fully on, out goes to avdd and the input pair switches. The tail's 10 uA then flows into gn and gp together, and nothing but output conductances holds that pair of nodes, so the next iterate lands hundreds of volts away. The drive is steep near the operating point. With gn held by a source and the core left out (tt, bias held at its operating voltages), out is 3.25 V at gn = 0.78 V, 2.23 V at 0.80 V, 1.31 V at 0.81 V and 0.52 V at 0.85 V. The designer decks below isolate the parts with ideal elements, with the extracted core unless noted and itl1 at 10000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Circuit, plain Newton iteration
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tutti_buffer with the fixture, core extracted
+     - 1793
+     - none
+     - 2717
+   * - pb, nb and pt held by sources at their operating voltages
+     - 2225
+     - 213
+     - 677
+   * - The same with the schematic core, trim units and steering removed
+     - 155
+     - 3467
+     - 1517
+   * - The same with every self-cascode as one device (tutti_classab, tail)
+     - none
+     - none
+     - 146
+   * - Bias held, core replaced by an ideal 10 uA tanh stage with 1 V of linear range and 50 MOhm at gn
+     - 4899
+     - none
+     - 779
+   * - Bias held, gn held at its operating voltage
+     - 32
+     - 26
+     - 33
+   * - Bias held, out held at its operating voltage
+     - 44
+     - 54
+     - 76
+   * - Bias held, gp held at its operating voltage
+     - 26
+     - 18
+     - 28
+   * - tutti_classab and tutti_output alone, gn held by a source
+     - 23
+     - 11
+     - 21
+
+Neither the midpoints, the trim units nor the input pair's range set the miss, and holding gp (class-A drive) mends it. The bias generator adds a miss of its own at ss_cold, which is in the PMOS reference and turnaround.
+
+Two changes were tried. The first makes the reference diode (nref) and the turnaround (nturn) in tutti_bias single 8 by 8 um devices, because only the PMOS reference takes the turnaround's current and the nb line is copied back from pb. tutti_bias alone then converges in 10, 42 and 22 iterations (tt, ss_cold, ff_hot), with pb, nb and pt within 0.7 mV of their earlier values. The second adds to it a floating PMOS of twice the width (w 80 um), to lower the impedance at gp. The table gives ``signoff sim signoff/tutti_buffer.toml operating_point --corner CORNER`` and the iterations of plain Newton iteration in a designer deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change, fallback messages (iterations)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Single reference diode and turnaround
+     - 1 (251)
+     - 1 (none)
+     - 1 (1268)
+   * - The same and a floating PMOS of w 80 um
+     - 1 (none)
+     - 1 (none)
+     - 1 (573)
+
+Neither change was kept. With the single reference diode and turnaround, a 10 kOhm resistor from gp to a source at its operating voltage gives 67, 57 and 60 iterations, and 1 kOhm gives 33, 51 and 27. With the original bias generator, 1 kOhm gives 113 iterations at tt, none at ss_cold and 64 at ff_hot. Plain Newton iteration therefore needs both the bias change and gp held through 10 kOhm or less, which is class-A drive. Class-AB drive needs gp free to fall toward gn when out sources heavily, and no node of the design sits at the operating voltage of gp. The nearest, stack_mid, is 82 mV above gp at tt, so 10 kOhm between them would carry 8 uA. Nothing softer helped in the designer decks. An ideal diode from gn to a source at 1.2, 1.5 or 2.0 V, from a source at 1.0, 1.5 or 2.0 V to gp, or from out to a source at 1.5, 2.0 or 2.5 V (each with the single reference diode and turnaround), and a resistor of 30 kOhm to 1 MOhm across gp and gn (bias held) each took more than 100 iterations or failed at every corner.
 
 Dip on wake-up when the trim units turn on
 ------------------------------------------

@@ -53,6 +53,8 @@ The project adds rows of its own, from the design review.
 | Wake-up overshoot above the final value | 50 mV max | 0.03 mV | 0.03 mV | 0.06 mV |
 | Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2005 V | 1.2026 V | 1.2007 V |
 | Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2019 V | 1.1996 V |
+| Largest excursion after a short is released | 100 mV max | 962 mV | 746 mV | 900 mV |
+| Release of a short to within 1 mV | 1 us max | 0.39 us | 0.33 us | 0.40 us |
 | Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.28 MHz | |
 | Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
 
@@ -60,7 +62,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capac
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each and prints what out does after each short is released. It has no row. On the schematic, out rises 0.92, 0.71 and 0.73 V above its level after a short to avss (tt, ss_cold, ff_hot) and falls 0.71, 0.49 and 0.80 V below it after a short to avdd, against 0.1 V aimed for. This is an open finding of the design review, listed in signoff/pending with the parts that belong to a later release and the two planted faults that are not caught. `make test` prints that list.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 962, 746 and 900 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.33 to 0.40 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the parts that belong to a later release and the two planted faults that are not caught, and `make test` prints it.
 
 ## Model
 

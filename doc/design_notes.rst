@@ -236,6 +236,19 @@ Candidate 8 did not hold at the crossings. ``make crossings``, with release adde
 
 In the same run loop at tt_105c_3v6 gave a unity-gain bandwidth of 2.06 MHz against 3.63 MHz without the catch, and both the bandwidth rows were missed there. The loop gain from 0.2 to 5 MHz was ragged, rising from -0.8 dB at 2.37 MHz to +1.3 dB at 3.76 MHz with the phase jumping by 20 to 40 deg between points, and the sparse solver gave the same curve. At that crossing the operating point left the nodes behind the flags' switches (source_enable at 0.45 V, sink_enable at 2.97 V, catch_tail at 2.22 V) held only by the leakage of devices that are off. The catch was therefore removed and tutti_classab is as it was before it. A catch that can be kept must give every such node a defined level while it is idle, and must land gp and gn at levels that track the process and temperature of the output devices.
 
+Level catch
+~~~~~~~~~~~
+
+Five more candidates were tried on the same cells, each run by ``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER`` and ``signoff sim crossings/tutti_buffer.toml BENCH --corner CORNER --at temp=T --at vdd=V`` at the nine crossings, or by designer decks at four crossings where stated.
+
+1. Keepers on the edge catch (pull-ups on source_enable and catch_tail, a pull-down on sink_enable, switches that tie the ceiling and the pull's stop node to gn while idle). The loop gain was smooth at every corner and crossing and gave 3.62 MHz at tt_105c_3v6, but the largest excursion was 168.5, 135.0 and 195.1 mV at the corners and 525.6 mV at ff_rc_high_105c_3v6, because an edge-proportional lift lands gp by charge, not by level.
+2. A servo that drives gp towards gp_ref + 1.5 (out - vref) and gn towards gn_ref, an NMOS diode at the output NMOS's working density, + 1.5 (out - vref), with plain differential pairs (designer decks). The operating point latched with out at 0 V, because the lift's diode node left the pair's tail no headroom.
+3. The same with fixed offsets as dead zones (designer decks). The offsets did not track the tails, and the largest excursion was 476 to 1775 mV.
+4. The other side of each pair mirrored back, with no degeneration (designer decks). The pairs saturate within a few hundred millivolts, so the lift starts late and the excursion was 344 to 396 mV.
+5. Degenerated pairs whose gain of 1.5 is set by a ratio of res_high_po resistors, armed by the flags of the edge catch and held armed for about 50 ns, with a trickle of about 0.15 uA through every branch while idle. The largest excursion was 179.5, 143.6 and 72.2 mV at tt, ss_cold and ff_hot and 81.3 to 218.6 mV at the crossings (218.6 mV at ff_m40c_3v6), the loop gain was smooth everywhere, and every other row of follow, loop, short, wakeup, ramp, powerdown, supply, classab and psrr held at the corners and crossings.
+
+Candidate 5 was not kept. ``signoff run signoff/tutti_buffer.toml`` on it missed model_wake_up at every corner (20.6, 25.7 and 22.0 %), because the catch also arms during the wake-up and speeds it from 1.49, 1.54 and 1.41 us to 1.33, 1.38 and 1.26 us, while the model's wake-up is fitted from the bias generator's and the core's block benches and has no term for the catch. The catch also holds the gates during a short, which lowered the short-circuit current to 5.99 to 6.88 mA sourcing and 6.03 to 7.14 mA sinking at the corners (4.75 mA sinking at ss_105c_3v0), and it raised the supply current to 222.4 uA at tt. Keeping it needs a model term for the catch's slew, fitted from a block bench of tutti_classab, and a catch that stays disarmed during the wake-up.
+
 Stack-node pulls not caught
 ---------------------------
 

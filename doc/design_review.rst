@@ -70,7 +70,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R10
      - out shorted through 0.5 Ohm to avss or to avdd for 20 us and released, where out throws 0.86 V past its level
      - moderate
-     - Open. During a short the loop saturates, gp and gn sit near a rail and the Miller capacitor holds a voltage 0.3 to 1.1 V from its normal one. After release gp climbs on the 10 uA top source alone and the first stage must recharge the capacitor at its slew rate. A catch that lifts gp once the output NMOS conducts cut the excursion above the level but deepened the one below it, and the other remedies tried cost the bandwidth or the class-AB balance. Switches that keep the capacitor's charge during a short, with a catch on gp, left 0.55 V at ff_hot and cost the power-down current and the supply ramp. A release catch in tutti_classab gave 171, 118 and 207 mV at the corners with the core extracted, but up to 529 mV at the crossings and a ragged loop gain at tt, 105 C, 3.6 V, so it was not kept (see the design notes).
+     - Open. During a short the loop saturates, gp and gn sit near a rail and the Miller capacitor holds a voltage 0.3 to 1.1 V from its normal one. After release gp climbs on the 10 uA top source alone and the first stage must recharge the capacitor at its slew rate. A catch that lifts gp once the output NMOS conducts cut the excursion above the level but deepened the one below it, and the other remedies tried cost the bandwidth or the class-AB balance. Switches that keep the capacitor's charge during a short, with a catch on gp, left 0.55 V at ff_hot and cost the power-down current and the supply ramp. A release catch in tutti_classab gave 171, 118 and 207 mV at the corners with the core extracted, but up to 529 mV at the crossings and a ragged loop gain at tt, 105 C, 3.6 V. A level catch that drives gp and gn towards replicas of their working levels held 218.6 mV at every corner and crossing, but it sped up the wake-up beyond what the model follows, and model_wake_up was missed. Neither was kept (see the design notes).
      - The release bench prints the peak excursion each way and the time back to within 1 mV after each release. The row release_excursion holds the largest at 100 mV and release_settle the slower return at 1 us.
      - After a short to avss out rises 0.92, 0.71 and 0.73 V above its level and falls 0.24, 0.00 and 0.57 V below it (tt, ss_cold, ff_hot). After a short to avdd it falls 0.71, 0.49 and 0.80 V below. It is back within 1 mV in 0.24 to 0.42 us. Listed in signoff/pending.
    * - R11

@@ -1,6 +1,6 @@
 * tutti_bias
 
-.subckt tutti_bias avdd avss ibias pd pdb nb pb pt
+.subckt tutti_bias avdd avss ibias pd pdb nb pb pt out
 
 * reference diode on ibias
 * every nmos copy is this self-cascoded pair, a 64 um2 lower device for matching under a 4x wider upper device
@@ -35,16 +35,49 @@ xnb_cas ndiode nb nb_mid avss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9
 * nb line filter
 xrnb ndiode nb avss sky130_fd_pr__res_high_po w=0.35 l=54
 
-* trim unit reference, 0.98 uA into 43 units for a 0.53 mV step
-* one fifth of an nb copy, drawn at 80 um2 with its cascode at 51 um2 because a
-* 1.6 by 8 um copy set most of the step's spread from sample to sample
-xntrim_low ntrim nb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xntrim_cas pt nb ntrim avss sky130_fd_pr__nfet_g5v0d10v5 w=12.8 l=4 ad=3.71 as=3.71 pd=26.2 ps=26.2
-xptrim pt pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=43 m=43
+* trim unit reference
+* the step is a unit current over gm1, so the unit current is made as gm of a replica of the input
+* pair times a fixed fraction of out, which holds the step over temperature and process
 
-* mos capacitor on the trim line, which grows as the units turn on during wake-up, so their common
-* current rises slowly enough for the mirror load to follow and out dips by less than 1 mV
-xpcap_pt avdd pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=4 ad=14.5 as=21.8 pd=102 ps=153
+* divider, 70 mV across the replica's gates
+* equal units, two in parallel over eight in series, so the ratio has no temperature coefficient
+xrtrim_top1 out tap avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_top2 out tap avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom1 tap tap1 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom2 tap1 tap2 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom3 tap2 tap3 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom4 tap3 tap4 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom5 tap4 tap5 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom6 tap5 tap6 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom7 tap6 tap7 avss sky130_fd_pr__res_high_po w=1 l=20
+xrtrim_bottom8 tap7 avss avss sky130_fd_pr__res_high_po w=1 l=20
+
+* replica pair on one pb unit, wells on the common source
+* w/l 40 at 2.5 uA a side is the input pair's density
+* l 4 rather than the pair's 2 gives 640 um2 for 1% of the step against the 70 mV drive,
+* and moves the step's coefficient from +236 to -41 ppm/K at tt
+xprep_tail_high rtail pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xprep_tail_cas rcs pb rtail avdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=4 ad=13.9 as=20.9 pd=106 ps=154
+xprep_out rout out rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
+xprep_tap rtap tap rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
+
+* difference of the halves, about 2.9 uA, into the rtap diode
+xnrep_diode rout rout avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnrep_copy rtap rout avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnrep_trim rtap rtap avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* trim line, 125 units for a 0.53 mV step
+xntrim pt rtap avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xptrim pt pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 mult=125 m=125
+
+* trim line kick on wake-up
+* pt starts at avdd and the replica's current grows only as out rises, so a 5 uA copy of nb pulls pt
+* down until the sense device, eight units' w/l, carries more than its 77 nA sink (40% of its share)
+xpkick_sense ksense pt avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xnkick_sink1 ksense nb ksink avss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xnkick_sink2 ksink nb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpkick_switch kdrain ksense pt avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnkick kdrain nb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * power-down inverter
 xpinv pdb pd avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -56,5 +89,6 @@ xnoff_nin nin pd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xnoff_nb nb pd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xpoff_pb pb pdb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpoff_pt pt pdb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnoff_ksense ksense pd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 .ends tutti_bias

@@ -21,12 +21,12 @@ rbias bias_s ibias 20meg
 cbias bias_s ibias 0.5p
 
 * trim code on the pins
-vtrim0 trim_s0 0 dc {b0*vdd} pwl(0 {b0*supply_start} {ramp} {b0*vdd})
-vtrim1 trim_s1 0 dc {b1*vdd} pwl(0 {b1*supply_start} {ramp} {b1*vdd})
-vtrim2 trim_s2 0 dc {b2*vdd} pwl(0 {b2*supply_start} {ramp} {b2*vdd})
-vtrim3 trim_s3 0 dc {b3*vdd} pwl(0 {b3*supply_start} {ramp} {b3*vdd})
-vtrim4 trim_s4 0 dc {b4*vdd} pwl(0 {b4*supply_start} {ramp} {b4*vdd})
-vtrim5 trim_s5 0 dc {b5*vdd} pwl(0 {b5*supply_start} {ramp} {b5*vdd})
+vtrim0 trim_s0 0 dc {b0*vdd} ac {b0*supply_ac} pwl(0 {b0*supply_start} {ramp} {b0*vdd})
+vtrim1 trim_s1 0 dc {b1*vdd} ac {b1*supply_ac} pwl(0 {b1*supply_start} {ramp} {b1*vdd})
+vtrim2 trim_s2 0 dc {b2*vdd} ac {b2*supply_ac} pwl(0 {b2*supply_start} {ramp} {b2*vdd})
+vtrim3 trim_s3 0 dc {b3*vdd} ac {b3*supply_ac} pwl(0 {b3*supply_start} {ramp} {b3*vdd})
+vtrim4 trim_s4 0 dc {b4*vdd} ac {b4*supply_ac} pwl(0 {b4*supply_start} {ramp} {b4*vdd})
+vtrim5 trim_s5 0 dc {b5*vdd} ac {b5*supply_ac} pwl(0 {b5*supply_start} {ramp} {b5*vdd})
 rtrim0 trim_s0 trim0 1k
 rtrim1 trim_s1 trim1 1k
 rtrim2 trim_s2 trim2 1k

@@ -1,6 +1,6 @@
 * common surroundings of the buffer benches
 
-.param code=32 supply_ac=0 supply_start={vdd} ramp=1u vref_start=1.2 vref_edge=1u vref_ac=0
+.param code=32 supply_ac=0 ground_ac=0 vref_on_avss=0 supply_start={vdd} ramp=1u vref_start=1.2 vref_edge=1u vref_ac=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
@@ -8,10 +8,12 @@
 * the bias generator and the trim pins sit on avdd in the product, so they ramp and ripple with it
 .csparam supply={vdd} half={vdd/2}
 vavdd avdd 0 dc {vdd} ac {supply_ac} pwl(0 {supply_start} {ramp} {vdd})
-vavss avss 0 0
+vavss avss 0 dc 0 ac {ground_ac}
 
 * reference through the bandgap's output resistance, stepped from vref_start by the step bench
-vref_source vref_s 0 dc 1.2 ac {vref_ac} pwl(0 {vref_start} {vref_edge} {vref_start} {vref_edge+10n} 1.2)
+* vref_return carries the ground ripple when the bandgap shares avss (vref_on_avss=1)
+vref_source vref_s vref_r dc 1.2 ac {vref_ac} pwl(0 {vref_start} {vref_edge} {vref_start} {vref_edge+10n} 1.2)
+vref_return vref_r 0 dc 0 ac {vref_on_avss*ground_ac}
 rref vref_s vref 2k
 
 * bias current from the bias generator's own supply

@@ -235,4 +235,73 @@ test trim-6.6 {text in place of the offset at code 0 fails} -body {
     trim::report [dict replace [trimmed falling] code0 22.74Warning:]
 } -returnCodes error -match glob -result {*non-numeric*}
 
+# drift over temperature
+
+proc drift {offsets} {
+    format %.6f [trim::drift $offsets]
+}
+
+proc logged {name} {
+    trim::bench::read_temperatures [file join $::cases $name.txt] 27
+}
+
+test trim-7.1 {0.58 mV from 105 C up to -40 C is 4 uV/C} -body {
+    drift {27 0.10 -40 0.39 105 -0.19}
+} -result 4.000000
+
+test trim-7.2 {largest and smallest swapped between -40 and 105 C} -body {
+    list [drift {27 0.10 -40 0.39 105 -0.19}] [drift {27 0.10 -40 -0.19 105 0.39}] \
+        [drift {105 -0.19 27 0.10 -40 0.39}] [drift {-40 -0.19 105 0.39 27 0.10}]
+} -result {4.000000 4.000000 4.000000 4.000000}
+
+test trim-7.3 {largest offset at 27 C} -body {
+    list [drift {27 0.39 -40 0.10 105 -0.19}] [drift {27 -0.19 -40 0.10 105 0.39}]
+} -result {4.000000 4.000000}
+
+test trim-7.4 {one temperature gives no drift} -body {
+    trim::drift {27 0.1}
+} -returnCodes error -match glob -result {the drift needs offsets at two temperatures*}
+
+test trim-7.5 {nan in place of an offset fails} -body {
+    trim::drift {27 0.1 -40 nan 105 0.2}
+} -returnCodes error -result {no drift from -40 C and "nan" mV}
+
+test trim-7.6 {offsets and steps read from one run over temperature} -body {
+    set figures [trim::temperature [logged temperature_ok_log]]
+    lmap key {drift offset_m40 offset_105 step_m40 step_105} {format %.6f [dict get $figures $key]}
+} -result {1.729536 0.351361 0.100579 0.460997 0.631508}
+
+test trim-7.7 {a missing offset at 105 C fails} -body {
+    logged temperature_missing_log
+} -returnCodes error -result {the result holds no code63_105_mv}
+
+test trim-7.8 {text in place of the offset at -40 C fails} -body {
+    logged temperature_garbled_log
+} -returnCodes error -result {code0_m40_mv is not a number ("1.5661Warning:")}
+
+test trim-7.9 {an operating point left at 27 C fails} -body {
+    logged temperature_unchanged_log
+} -returnCodes error -result {an operating point ran at 27.000000 C where 105 C was asked for}
+
+test trim-7.10 {an operating point too few fails} -body {
+    logged temperature_short_log
+} -returnCodes error -result {8 operating points ran where 9 were asked for}
+
+test trim-7.11 {the offsets at 27 C agree with the search} -body {
+    trim::kept {code 33 after 0.195164 code0 18.010824 code63 -15.819032} [logged temperature_ok_log] 27
+} -result {}
+
+test trim-7.12 {an offset at 27 C 2 uV from the search fails} -body {
+    trim::kept {code 33 after 0.195164 code0 18.010824 code63 -15.817032} [logged temperature_ok_log] 27
+} -returnCodes error -match glob -result {code63 gave -15.817032 mV in the search and -15.819032 mV over temperature*}
+
+test trim-7.13 {report lines over temperature follow the others} -body {
+    lrange [split [trim::report [trimmed falling] [logged temperature_ok_log]] \n] end-5 end
+} -result {{step_mv = 0.520000} {offset_m40_mv = 0.351361} {offset_105_mv = 0.100579} {drift_uv_per_c = 1.729536} {step_m40_mv = 0.460997} {step_105_mv = 0.631508}}
+
+test trim-7.14 {deck over temperature for code 33} -body {
+    expr {[trim::bench::temperature_deck 33 /sample/header.spice /sample/cells.spice /project]
+        eq [string trimright [results::contents [file join $cases temperature_deck_code33.sp]] \n]}
+} -result 1
+
 cleanupTests

@@ -5,6 +5,7 @@ namespace eval trim {
     variable highest 63
     variable centre 32
     variable tolerance_mv 0.001
+    variable extremes {-40 105}
 }
 
 # the search
@@ -127,26 +128,87 @@ proc trim::search {measure} {
 
 # the report
 
-proc trim::reach {result} {
+proc trim::step {code0 code63} {
     variable lowest
     variable highest
+    expr {($code0 - $code63) / double($highest - $lowest)}
+}
+
+proc trim::reach {result} {
     dict with result {
         dict create \
             reach_down [expr {$code0 - $code32}] \
             reach_up [expr {$code32 - $code63}] \
             msb_step [expr {$code31 - $code32}] \
-            step [expr {($code0 - $code63) / double($highest - $lowest)}]
+            step [step $code0 $code63]
     }
 }
 
-proc trim::report {result} {
+# over temperature
+
+proc trim::tag {temp} {
+    string map {- m . p} $temp
+}
+
+# offsets is a dict of temperature in C to offset in mV, the result is in uV/C
+proc trim::drift {offsets} {
+    if {[dict size $offsets] < 2} {
+        error "the drift needs offsets at two temperatures or more, not \"$offsets\""
+    }
+    dict for {temp offset} $offsets {
+        if {![results::finite $temp] || ![results::finite $offset]} {
+            error "no drift from $temp C and \"$offset\" mV"
+        }
+    }
+    set temps [dict keys $offsets]
+    set values [dict values $offsets]
+    set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
+    expr {1000.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $span}
+}
+
+# points holds the offsets of one ngspice run, by role (trimmed, code0, code63) and temperature
+proc trim::kept {result points reference} {
+    variable tolerance_mv
+    foreach {role key} {trimmed after code0 code0 code63 code63} {
+        set search [dict get $result $key]
+        set again [dict get $points $role $reference]
+        if {abs($again - $search) > $tolerance_mv} {
+            error [format "%s gave %.6f mV in the search and %.6f mV over temperature, so the mismatch sample was not kept" \
+                $role $search $again]
+        }
+    }
+}
+
+proc trim::temperature {points} {
+    variable extremes
+    set figures [dict create drift [drift [dict get $points trimmed]]]
+    foreach temp $extremes {
+        dict set figures offset_[tag $temp] [dict get $points trimmed $temp]
+        dict set figures step_[tag $temp] [step [dict get $points code0 $temp] [dict get $points code63 $temp]]
+    }
+    return $figures
+}
+
+proc trim::report {result {points {}}} {
+    variable extremes
     set result [dict merge $result [reach $result]]
-    set lines [list]
-    foreach {name key} {
+    set names {
         offset_before_mv before offset_after_mv after code code
         offset_code0_mv code0 offset_code31_mv code31 offset_code32_mv code32 offset_code63_mv code63
         reach_down_mv reach_down reach_up_mv reach_up msb_step_mv msb_step step_mv step
-    } {
+    }
+    if {[dict size $points] > 0} {
+        set result [dict merge $result [temperature $points]]
+        foreach temp $extremes {
+            lappend names offset_[tag $temp]_mv offset_[tag $temp]
+        }
+        lappend names drift_uv_per_c drift
+        foreach temp $extremes {
+            lappend names step_[tag $temp]_mv step_[tag $temp]
+        }
+    }
+    set lines [list]
+    foreach {name key} $names {
         set value [dict get $result $key]
         if {$key ne "code"} {
             set value [format %.6f $value]

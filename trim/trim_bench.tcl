@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval trim::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
+    variable roles {code0 0 code63 63}
 }
 
 proc trim::bench::deck {code header netlist root} {
@@ -32,6 +33,77 @@ proc trim::bench::measure {root header netlist folder code} {
     return $offset
 }
 
+# The temperature is moved with option temp inside one run to keep the sample's mismatch draw.
+# reset returns it to the header's .temp, so option temp is given again after every reset.
+proc trim::bench::temperature_deck {code header netlist root} {
+    variable roles
+    set lines [list "* trim over temperature, code $code" {*}[results::follower $header $netlist $root [list code $code]]]
+    lappend lines ".control"
+    foreach {role point} [list trimmed $code {*}$roles] {
+        if {$role ne "trimmed"} {
+            lappend lines "alterparam code=$point" "reset"
+        }
+        foreach temp [list {} {*}$::trim::extremes] {
+            if {$temp ne ""} {
+                lappend lines "option temp=$temp"
+            }
+            set name [name $role $temp]
+            lappend lines "op" "let $name = (v(out) - v(vref)) * 1000" "print $name"
+        }
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc trim::bench::name {role temp} {
+    expr {$temp eq "" ? "${role}_ref_mv" : "${role}_[trim::tag $temp]_mv"}
+}
+
+# temperature of each op, as ngspice reports it
+proc trim::bench::temperatures {text} {
+    set temps [list]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Doing analysis at TEMP\s*=\s*(\S+)} $line -> temp]} {
+            lappend temps $temp
+        }
+    }
+    return $temps
+}
+
+proc trim::bench::read_temperatures {log reference} {
+    variable roles
+    set expected [list]
+    set points [dict create]
+    foreach role [list trimmed {*}[dict keys $roles]] {
+        foreach temp [list {} {*}$::trim::extremes] {
+            set at [expr {$temp eq "" ? $reference : $temp}]
+            dict set points $role $at [results::figure $log [name $role $temp]]
+            lappend expected $at
+        }
+    }
+    set seen [temperatures [results::contents $log]]
+    if {[llength $seen] != [llength $expected]} {
+        error "[llength $seen] operating points ran where [llength $expected] were asked for"
+    }
+    foreach temp $seen want $expected {
+        if {![results::finite $temp] || abs($temp - $want) > 1e-6} {
+            error "an operating point ran at $temp C where $want C was asked for"
+        }
+    }
+    return $points
+}
+
+proc trim::bench::over_temperature {root header netlist folder reference code} {
+    set log [results::simulate $folder temperature_code$code [temperature_deck $code $header $netlist $root]]
+    if {[catch {read_temperatures $log $reference} points]} {
+        error "over temperature at code $code: $points, see $log"
+    }
+    if {[string match "*Transient op finished*" [results::contents $log]]} {
+        puts stderr "trim: code $code converged only through the transient operating point over temperature"
+    }
+    return $points
+}
+
 proc trim::bench::main {} {
     variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -39,9 +111,17 @@ proc trim::bench::main {} {
             error "$name is not set"
         }
     }
-    set measure [list [namespace current]::measure $root [file normalize $::env(SIGNOFF_HEADER)] \
+    set reference 27
+    if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) ne ""} {
+        set reference $::env(SIGNOFF_TEMP)
+    }
+    set files [list $root [file normalize $::env(SIGNOFF_HEADER)] \
         [file normalize $::env(SIGNOFF_NETLIST)] [file normalize $::env(SIGNOFF_DIR)]]
-    puts [trim::report [trim::search $measure]]
+    set result [trim::search [list [namespace current]::measure {*}$files]]
+
+    set points [over_temperature {*}$files $reference [dict get $result code]]
+    trim::kept $result $points $reference
+    puts [trim::report $result $points]
 }
 
 proc trim::bench::sample {} {

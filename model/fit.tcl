@@ -135,6 +135,7 @@ proc model::parameters {figures} {
     dict set parameters source_limit [expr {[dict get $figures short isc_source_ma] / 1000.0}]
     dict set parameters sink_limit [expr {[dict get $figures short isc_sink_ma] / 1000.0}]
     dict set parameters bias_ready [expr {[dict get $figures bias_wake bias_ready_us] * 1e-6}]
+    dict set parameters trim_ready [expr {[dict get $figures bias_wake trim_ready_us] * 1e-6}]
     dict set parameters supply_on [expr {([dict get $figures supply idd_ua] - [dict get $figures supply load_ua]) * 1e-6}]
     dict set parameters supply_off [expr {max([dict get $figures powerdown ipd_ua], 0) * 1e-6}]
     dict set parameters pull_down [expr {[dict get $figures pulldown pulldown_kohm] * 1000.0}]
@@ -145,4 +146,36 @@ proc model::parameters {figures} {
         }
     }
     return $parameters
+}
+
+# comparison
+
+# the model's wake-up against the transistors', in percent of the transistors'
+proc model::wake_error {transistor_us model_us} {
+    foreach value [list $transistor_us $model_us] {
+        if {![results::finite $value]} {
+            error "a wake-up time is not a number: $transistor_us us, $model_us us"
+        }
+    }
+    if {$transistor_us <= 0 || $model_us <= 0} {
+        error "a wake-up time is not positive: $transistor_us us, $model_us us"
+    }
+    expr {($model_us - $transistor_us) / $transistor_us * 100}
+}
+
+# the error of largest magnitude, sign kept, from a dict of errors
+proc model::worst {errors} {
+    if {[dict size $errors] == 0} {
+        error "no wake-up error to compare"
+    }
+    set worst ""
+    dict for {name value} $errors {
+        if {![results::finite $value]} {
+            error "the wake-up error at $name is not a number ($value)"
+        }
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
 }

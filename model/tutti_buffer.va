@@ -7,7 +7,7 @@ module tutti_buffer(avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3
     inout avdd, avss, out;
     input vref, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5;
     electrical avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical bias, stage1, stage2;
+    electrical bias, trim, stage1, stage2;
 
     // loop
     parameter real gain = 4500 from (1:inf);
@@ -25,6 +25,7 @@ module tutti_buffer(avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3
 
     // power-down and wake-up
     parameter real bias_ready = 1e-6 from (0:inf);
+    parameter real trim_ready = 1e-6 from (0:inf);
     parameter real supply_on = 75e-6 from [0:inf);
     parameter real supply_off = 1e-9 from [0:inf);
     parameter real pull_down = 500e3 from (0:inf);
@@ -48,13 +49,17 @@ module tutti_buffer(avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3
         code = code + 8 / (1 + exp(-(V(trim3, avss) - supply / 2) / logic_width));
         code = code + 16 / (1 + exp(-(V(trim4, avss) - supply / 2) / logic_width));
         code = code + 32 / (1 + exp(-(V(trim5, avss) - supply / 2) / logic_width));
-        offset = offset32 - step * (code - 32);
 
         // bias: a lag that reaches 90% at bias_ready, and the loop runs once it is there
         // ready is exactly 1 with the bias settled, so the gain is the fitted one
         I(bias) <+ V(bias) - enable;
         I(bias) <+ ddt(bias_ready / ln(10) * V(bias));
         ready = (1 + exp(-0.1 / 0.01)) / (1 + exp(-(V(bias) - 0.9) / 0.01));
+
+        // trim line: a lag of its own that reaches 95% at trim_ready, and the correction follows it
+        I(trim) <+ V(trim) - enable;
+        I(trim) <+ ddt(trim_ready / ln(20) * V(trim));
+        offset = offset32 - step * (code - 32) * V(trim);
 
         // first stage, dominant pole, slewing on its tail current
         error = V(vref, avss) + offset - V(out, avss);

@@ -82,7 +82,7 @@ fig, axes = figure()
 for corner, label in corners.items():
     data = table(corner, "wakeup", "wakeup.txt")
     axes.plot(data[:, 0] * 1e6, data[:, 1], color=colours[corner], label=f"{label}, transistors")
-    model = table(corner, "model", "wakeup.txt", "wakeup_model")
+    model = table(corner, "model", "wakeup.txt", "wakeup_model_code32")
     axes.plot(model[:, 0] * 1e6, model[:, 1], color=colours[corner], linestyle="--", label=f"{label}, model")
 axes.set_xlim(1.5, 6)
 axes.set_xlabel("time (us), pd released at 2 us")

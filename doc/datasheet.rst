@@ -352,7 +352,7 @@ Power-down and wake-up
 
 With pd high every branch is off, ibias is held at avss, the trim units are off and out is held low by a weak NMOS of about 100 kOhm (97 kOhm at tt, the pulldown bench). The supply current, averaged from 50 to 100 us after entry, is 3.9 nA at ff_hot in the signoff run, and 0.6 nA at tt and 0.5 nA at ss_cold in the model bench's runs of the powerdown bench.
 
-When pd falls, pb settles first and nb, which is copied back from pb, follows, so no NMOS sink can run ahead of the PMOS sources. out rises briefly to between 0.75 and 1.06 V about 0.7 us after the release, while nb comes up, falls back, and then slews to its level at about 2.5 V/us. It is within 1 mV of its final value 1.38 to 1.52 us after the release, with no overshoot above it beyond 0.06 mV. A MOS capacitor on the trim line slows the units' turn-on so that their common current does not pull out down by more than 1 mV once it has settled. While avdd ramps from 0 with pd low, out stays below 1.203 V.
+When pd falls, pb settles first and nb, which is copied back from pb, follows, so no NMOS sink can run ahead of the PMOS sources. out rises briefly to between 0.75 and 1.06 V about 0.7 us after the release, while nb comes up, falls back, and then slews to its level at about 2.5 V/us. At code 32 it is within 1 mV of its final value 1.38 to 1.52 us after the release, with no overshoot above it beyond 0.06 mV. A MOS capacitor on the trim line slows the units' turn-on so that their common current does not pull out down by more than 1 mV once it has settled. The trim correction arrives only as the trim line settles, about 7 us after the release, so at codes 0 and 63 out is within 1 mV after 7.28 and 7.25 us at tt, 7.49 and 7.46 us at ss_cold and 7.11 and 7.07 us at ff_hot (the model bench's transistor_wake_code0_us and transistor_wake_code63_us). At code 63 out first settles near the code-32 level and then falls 16.5 mV to its final value. While avdd ramps from 0 with pd low, out stays below 1.203 V.
 
 Short circuit and release
 -------------------------
@@ -413,6 +413,11 @@ model/tutti_buffer.va is a continuous-time Verilog-A model with the ports of tut
      - 1.04
      - 1.09
      - 0.96
+   * - trim_ready
+     - release to the current of a trim unit within 5% (bias_wake), us here
+     - 7.34
+     - 7.65
+     - 7.04
    * - supply_on
      - supply current less the load current (supply), uA here
      - 76.0
@@ -434,9 +439,32 @@ model/tutti_buffer.va is a continuous-time Verilog-A model with the ports of tut
      - 1.19
      - 1.08
 
-The model's loop is two poles. The first stage is a transconductance into the dominant pole whose output current is limited to the slew rate, and the output stage drives out through a conductance whose current is limited each way by a tanh. The bias is a lag that reaches 90% at bias_ready after pd falls, and the first stage and the output stage turn on as it passes 90%. The trim pins and pd are read against avdd/2 with a smooth threshold, and the offset is offset32 minus step times the code above 32. In power-down out is held by the pull-down, and the supply current moves between supply_on and supply_off.
+The model's loop is two poles. The first stage is a transconductance into the dominant pole whose output current is limited to the slew rate, and the output stage drives out through a conductance whose current is limited each way by a tanh. The bias is a lag that reaches 90% at bias_ready after pd falls, and the first stage and the output stage turn on as it passes 90%. The trim pins and pd are read against avdd/2 with a smooth threshold, and the offset is offset32 minus step times the code above 32 times the trim line's own lag, which reaches 95% at trim_ready. The 95% point is used because the wake-up band of 1 mV is about 6% of the full correction at codes 0 and 63. In power-down out is held by the pull-down, and the supply current moves between supply_on and supply_off.
 
-The model bench (model/model_bench.tcl) fits every parameter at a corner from the block benches named above, never from the whole buffer's wake-up, then runs the wakeup bench with the transistors and with the model. The wake-up times are 1.49 and 1.60 us at tt, 1.52 and 1.71 us at ss_cold, and 1.38 and 1.53 us at ff_hot, so the model is 7.2, 12.5 and 10.8% slow, within the 20% of model_wake_up. Its own tests (tests/model.test) read back a known pole pair and gain from the model's loop within 3%, check that eight codes up lower out by eight steps, and check that garbled fit inputs fail.
+The model bench (model/model_bench.tcl) fits every parameter at a corner from the block benches named above, never from the whole buffer's wake-up, then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63. wake_error_pct is the error of largest magnitude over the three codes, with its sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Code
+     - tt, transistors and model
+     - ss_cold, transistors and model
+     - ff_hot, transistors and model
+   * - 0
+     - 7.28, 6.98 us (-4.1%)
+     - 7.49, 6.85 us (-8.5%)
+     - 7.11, 7.09 us (-0.3%)
+   * - 32
+     - 1.49, 1.60 us (7.2%)
+     - 1.52, 1.71 us (12.5%)
+     - 1.38, 1.53 us (10.8%)
+   * - 63
+     - 7.25, 6.90 us (-4.8%)
+     - 7.46, 6.77 us (-9.2%)
+     - 7.07, 7.01 us (-0.9%)
+
+The worst errors, 7.2, 12.5 and 10.8%, are within the 20% of model_wake_up. Its own tests (tests/model.test) read back a known pole pair and gain from the model's loop within 3%, check that eight codes up lower out by eight steps, check that the trim correction at code 0 is 95% in at trim_ready, check the wake-up error and the choice of the worst code, and check that garbled fit inputs fail.
 
 Area
 ----

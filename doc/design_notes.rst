@@ -382,6 +382,15 @@ Dip on wake-up when the trim units turn on
 
 With the core extracted, the wakeup bench gave 2.45 us at ff_hot against 1.49 us at tt, and the first model missed its row there (-37%). A designer deck at ff_hot showed out within 0.1 mV of its final value 1.8 us after release, then a dip of 1.21 mV at 2.4 us. The trim line pt falls from avdd on the 0.98 uA of the trim reference only after nb has settled, and the units turn on together when it passes about 2.68 V. Their common current enters gn directly and dl through the mirror load, whose pole delays the diode side, so gn takes the difference for some tens of nanoseconds and out dips. A PMOS capacitor on pt, gate on pt and the rest on avdd, is off while pt is near avdd and inverts as the units turn on, so it slows pt only where the units take their current. The designer deck at ff_hot gave a dip of 0.84, 0.60 and 0.33 mV with 500, 1000 and 2000 um2 (w 25, 50 and 100 um, l 20 um). The 2000 um2 device is kept in tutti_bias. ``signoff sim signoff/tutti_buffer.toml wakeup`` then gives 1.49, 1.52 and 1.38 us at tt, ss_cold and ff_hot, and the bias generator's and the core's figures alone set the wake-up at every corner.
 
+Model wake-up at codes 0 and 63
+-------------------------------
+
+The first model took its wake-up from bias_ready alone, the later of pb and nb, and applied the whole trim correction at once. The trim line settles about 5 us later, so the model held only at code 32. At codes 0 and 63 the wakeup bench gives 7.28 and 7.25 us at tt (``signoff sim signoff/tutti_buffer.toml wakeup --corner tt --at code=0,63``), against 1.60 us for the model.
+
+The model now carries the trim correction through a lag of its own that reaches 95% at trim_ready. bias_wake fits it from a copy of one trim unit whose gate follows pt through a buffer. In weak inversion the unit's current settles well after pt's voltage: at tt pt is within a tenth of its swing 5.06 us after the release (pt_ready_us), while the current is within 10% only after 6.83 us and within 5% after 7.34 us (trim_ready_us). The wake-up band of 1 mV is about 6% of the correction at codes 0 and 63, so the 5% point is the one fitted. Fitted from pt_ready_us as a 90% point instead, the lag makes the model 14% fast at code 0 at tt (6.26 us).
+
+With the lag, the model bench gives -4.1, 7.2 and -4.8% at codes 0, 32 and 63 at tt, -8.5, 12.5 and -9.2% at ss_cold and -0.3, 10.8 and -0.9% at ff_hot. On a copy of the cells without the MOS capacitor on pt the trim line settles sooner (trim_ready_us 3.36 at tt) and the errors are -4.9, 7.1 and -5.4%, so the lag follows a faster trim line too. The fit assumes a full correction near 16.5 mV. On a copy with a step of 2.4 mV the 1 mV band is 1.3% of the correction, the first-order lag's tail is then too slow, and the model was 29% slow at code 63.
+
 Drawing the core
 ----------------
 

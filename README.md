@@ -37,7 +37,7 @@ tutti_core is drawn and extracted, and the other four blocks are simulated from 
 | Power-down supply current | 1 uA max at ff_hot | | | 3.9 nA |
 | Offset before trim, 30 samples | ±15.75 mV | -4.88 to 2.63 mV | | |
 | Offset after trim, 30 samples | ±0.5 mV | -0.18 to 0.21 mV | | |
-| Model wake-up against transistors (model) | ±20% | 7.2% | 12.5% | 10.8% |
+| Model wake-up against transistors, codes 0, 32 and 63 (model) | ±20% | 7.2% | 12.5% | 10.8% |
 
 The project adds rows of its own, from the design review.
 
@@ -66,7 +66,7 @@ The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us 
 
 ## Model
 
-model/tutti_buffer.va is a continuous-time Verilog-A model of the whole buffer for OpenVAF, with the ports of tutti_buffer. It holds the DC gain and two poles, the slew rate, the input offset against trim code, the current limit each way, the wake-up from pd and the power-down response with the weak pull-down, and the supply current in both states. The model bench (model/model_bench.tcl) fits its parameters at each corner from the loop, follow, short, step, bias_wake, supply, powerdown and pulldown benches, then runs the wakeup bench with the transistors and with the model. The fitted parameters at each corner are in the datasheet.
+model/tutti_buffer.va is a continuous-time Verilog-A model of the whole buffer for OpenVAF, with the ports of tutti_buffer. It holds the DC gain and two poles, the slew rate, the input offset against trim code, the current limit each way, the wake-up from pd with the trim line's own lag, and the power-down response with the weak pull-down, and the supply current in both states. The model bench (model/model_bench.tcl) fits its parameters at each corner from the loop, follow, short, step, bias_wake, supply, powerdown and pulldown benches, then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63. The fitted parameters at each corner are in the datasheet.
 
 ## Layout
 

@@ -1,9 +1,10 @@
-* bias generator waking into the core and class-ab stage, loop open
+* bias generator waking into the core and class-ab stage, as a follower
+* the loop is closed because the trim reference is taken from out
 
 .include cells/tutti_amp.spice
 .include benches/fixture.sp
 
-xdut avdd avss vref vref out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_amp
+xdut avdd avss vref out out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 tutti_amp
 vpd pd_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pd_s pd 1k
 

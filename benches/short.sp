@@ -13,10 +13,12 @@ vhold out 0 0
 .control
 op
 let isc_source_ma = i(vhold)*1000
-print isc_source_ma
+let iclamp_p_ua = @m.xdut.xamp.xoutput.xpclamp.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6
+print isc_source_ma iclamp_p_ua
 alter vhold dc = $&supply
 op
 let isc_sink_ma = (-i(vhold) - v(out)/10k)*1000
-print isc_sink_ma
+let iclamp_n_ua = @m.xdut.xamp.xoutput.xnclamp.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+print isc_sink_ma iclamp_n_ua
 .endc
 .end

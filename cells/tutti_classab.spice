@@ -28,7 +28,7 @@ xnsp_cas sp nb spl avss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd
 
 * nmos stack
 * lower diode is an eighth of the output nmos, upper one matches the floating nmos
-xnstack_low nstack_mid nstack_mid avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnstack_low nstack_mid nstack_mid avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xnstack_high sn sn nstack_mid avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpsn_high snh pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xpsn_cas sn pb snh avdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=4 ad=13.9 as=20.9 pd=106 ps=154

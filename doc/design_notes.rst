@@ -256,7 +256,53 @@ The planted fault stack_pulls_missing leaves out the power-down pulls of both di
 Current clamps not caught by the short-circuit rows
 ---------------------------------------------------
 
-A clamp with its gate on the supply side of its sense resistor, first chosen as the planted fault for the short-circuit rows, is caught on neither side. With the output PMOS clamp's gate on avdd, ``signoff run signoff/tutti_buffer.toml --only faults`` printed a source current of 10.47, 7.89 and 13.12 mA (tt, ss_cold, ff_hot), inside the 4 to 16 mA of short_source. With the output NMOS clamp's gate on avss, short on a copy of the project printed 7.69, 6.43 and 8.66 mA of sink current. The sense resistors' degeneration and the gate swing hold most of the limit, and at ss_cold gp reaches avss before the PMOS clamp acts. The PMOS case stays planted as clamp_gate_on_supply and is listed in signoff/pending as a miss. The planted fault source_sense_bypassed ties the output PMOS's source to avdd past its sense resistor, gives 46.2, 38.5 and 53.7 mA and fails short_source at every corner.
+A clamp with its gate on the supply side of its sense resistor, first chosen as the planted fault for the short-circuit rows, is caught on neither side. With the output PMOS clamp's gate on avdd, ``signoff run signoff/tutti_buffer.toml --only faults`` printed a source current of 10.47, 7.89 and 13.12 mA (tt, ss_cold, ff_hot), inside the 4 to 16 mA of short_source. With the output NMOS clamp's gate on avss, short on a copy of the project printed 7.69, 6.43 and 8.66 mA of sink current. The sense resistors' degeneration and the gate swing hold most of the limit, and at ss_cold gp reaches avss before the PMOS clamp acts. The PMOS case stays planted as clamp_gate_on_supply and is listed in signoff/pending as a miss. The planted fault source_sense_bypassed ties the output PMOS's source to avdd past its sense resistor, gives 46.2, 38.5 and 53.7 mA and fails short_source at every corner. Both clamps have since been redesigned; see Current limits set by the gate drive.
+
+Current limits set by the gate drive
+------------------------------------
+
+Each clamp was a single MOS across its sense resistor (110 Ohm on the PMOS side, 90 Ohm on the NMOS side). With one clamp's gate tied off, short on copies of the cells printed nearly the same currents (``signoff sim signoff/tutti_buffer.toml short --corner CORNER``): 10.48, 7.90 and 13.13 mA sourcing against 9.40, 7.89 and 8.47 mA with the clamp, and 7.75, 6.49 and 8.74 mA sinking against 7.72, 6.49 and 8.35 mA (tt, ss_cold, ff_hot). The NMOS clamp needs about 10 mA through 90 Ohm to reach its threshold (0.97 V at ss_cold), and gn reaches its ceiling first. That ceiling follows vref, the input pair's Vsg and the tail's headroom, so the sink limit followed them and not the clamp. At ss_cold gp likewise reaches its floor before the PMOS clamp acts.
+
+Each clamp's gate now sits on a diode of 25 clamp fingers (2 um each), biased at 1 uA from a fifth of an nb or pb copy and stacked on the sense resistor's inner node, so the clamp's Vgs is the diode's plus the drop across the resistor. The clamp idles near 50 nA (44 to 58 nA at the three corners) and takes the whole 10 uA gate pull with about 0.3 V across the resistor, so the sense resistors were cut to about 33 Ohm (PMOS) and 27 Ohm (NMOS). Equal 2 um fingers are used, because the threshold moves about 50 mV from 2 to 30 um fingers (0.893, 0.923 and 0.947 V for 2, 5 and 30 um at tt). With a 40 um output NMOS, gn stopped at 2.78 V at ss, 3.0 V and 105 C, and the clamp took only 5.4 uA of the pull at 7.06 mA (designer deck on the short bench's cells), so the output NMOS was doubled to 80 um and the class-AB stack's lower NMOS diode to 10 um, an eighth of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner or crossing
+     - Source, mA
+     - PMOS clamp, uA
+     - Sink, mA
+     - NMOS clamp, uA
+   * - tt, ss_cold, ff_hot
+     - 9.70, 8.06, 11.37
+     - 10.14, 10.14, 10.24
+     - 8.88, 6.81, 11.08
+     - 10.23, 10.15, 10.27
+   * - ss_105c_3v0, ss_105c_3v6
+     - 9.20, 9.24
+     - 10.14, 10.24
+     - 8.89, 8.93
+     - 10.13, 10.25
+   * - ff_m40c_3v0, ff_m40c_3v6, ff_105c_3v0
+     - 9.95, 10.00, 11.31
+     - 10.18, 10.27, 10.16
+     - 8.40, 8.44, 11.02
+     - 10.19, 10.29, 10.16
+   * - tt_m40c_3v0, tt_105c_3v6
+     - 8.97, 10.27
+     - 10.10, 10.17
+     - 7.59, 9.99
+     - 10.17, 10.26
+   * - ss_rc_low_m40c_3v0, ff_rc_high_105c_3v6
+     - 10.54, 8.71
+     - 10.09, 10.26
+     - 8.86, 8.55
+     - 10.15, 10.28
+
+The corners are ``signoff sim signoff/tutti_buffer.toml short --corner CORNER`` and the crossings ``signoff sim crossings/tutti_buffer.toml short --corner CORNER --at temp=T --at vdd=V``. With the PMOS clamp's gate on avdd (clamp_gate_on_supply) the source current is 21.99, 17.18 and 26.72 mA, and short_source fails at every corner. With the NMOS clamp's gate on avss (nclamp_gate_on_ground) the sink current is 18.35, 15.64 and 20.33 mA, and short_sink fails at tt and ff_hot, so both faults are caught. The gate drive reaches at least 1.38 times the sink limit (15.21 against 11.02 mA at ff_105c_3v0) and 1.65 times the source limit (15.16 against 9.20 mA at ss_105c_3v0). source_sense_bypassed still gives 46.2, 38.5 and 53.7 mA.
+
+The bigger NMOS and the clamp bias raised the supply current from 222.0 to 230.1 uA at tt and cut the DC gain by 2.6 to 3.9 dB (69.5, 71.3 and 65.4 dB, and 65.1 dB at ff_rc_high_105c_3v6). The follow error moved by -0.18 to -0.25 mV (-0.61 mV at tt). Phase margin, bandwidth, wake-up, power-down current and supply rejection moved by less than 1 deg, 0.05 MHz, 0.03 us, 0.03 nA and 0.6 dB. After a short is released out now stalls short of its level (0.41 V after a short to avss and 1.87 V after a short to avdd at tt), with a largest excursion of 790, 843 and 672 mV and a return within 1 mV in 0.52, 0.56 and 0.46 us.
 
 Gmin stepping in the operating point
 ------------------------------------
@@ -387,6 +433,79 @@ The first model took its wake-up from bias_ready (the later of pb and nb) and ap
 The model was given a lag on the trim correction that reaches 95% at trim_ready, fitted by bias_wake from a copy of one trim unit whose gate follows pt through a buffer. The unit's current, in weak inversion, settles well after pt. At tt pt is within a tenth of its swing 5.06 us after release (pt_ready_us), and the current within 10% after 6.83 us and within 5% after 7.34 us (trim_ready_us). The 1 mV band is about 6% of the correction at codes 0 and 63, so the 5% point is fitted. Fitted from pt_ready_us as a 90% point, the lag made the model 14% fast at code 0 at tt (6.26 us).
 
 With the lag the model bench gave -4.1, 7.2 and -4.8% at codes 0, 32 and 63 at tt, -8.5, 12.5 and -9.2% at ss_cold and -0.3, 10.8 and -0.9% at ff_hot. On a copy without the MOS capacitor on pt, trim_ready_us was 3.36 at tt and the errors -4.9, 7.1 and -5.4%. The fit assumes a full correction near 16.5 mV. On a copy with a step of 2.4 mV the band is 1.3% of the correction, the first-order lag's tail is too slow, and the model was 29% slow at code 63. The trim line has since been reworked; see Trim step drifting with temperature.
+
+Trim step drifting with temperature
+-----------------------------------
+
+The trim step was 0.454, 0.531 and 0.625 mV at -40, 27 and 105 C at tt (trim_sweep, the step from code 0 to code 63), a coefficient of +2220 ppm/K. A part trimmed by k steps then drifts by about k times 1.8 uV/K, and 40 mismatch samples with seeds outside CI's, trimmed 7 to 9 steps, drifted up to 11 uV/K, with an offset of 1.02 mV at 105 C. Each step is I_u/gm1, and gm1 follows I_D/(n U_T), so a unit current from a fixed reference gives a step proportional to absolute temperature.
+
+The unit current is now taken from a replica of the input pair. A divider of equal res_high_po units takes about 70.6 mV from out, a PMOS pair of the input pair's density on one pb unit is unbalanced by it, and NMOS mirrors subtract its two halves into the trim reference. The difference is gm times the fraction of out, with gm tracking gm1, so the step is set by a resistor ratio and out. With the core extracted, ``signoff sim signoff/tutti_buffer.toml trim_sweep`` gives the coefficients below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Step at -40, 27, 105 C
+     - Coefficient
+     - Run
+   * - tt
+     - 0.5324, 0.5316, 0.5292 mV
+     - -41 ppm/K
+     - ``--corner tt``
+   * - ss_cold
+     - 0.5245, 0.5253, 0.5245 mV
+     - 0 ppm/K
+     - ``--corner ss_cold``
+   * - ff_hot
+     - 0.5393, 0.5374, 0.5340 mV
+     - -68 ppm/K
+     - ``--corner ff_hot``
+   * - ss_cold at 3.6 V
+     - 
+     - -3 ppm/K
+     - ``--corner ss_cold --at vdd=3.6``
+   * - ff_hot at 3.0 V
+     - 
+     - -41 ppm/K
+     - ``--corner ff_hot --at vdd=3.0``
+
+The trim bench at tt then gives a drift of 0.08 to 2.92 uV/K on CI's 30 samples. The replica and its reference cost 26 uA, and the supply current at tt rose from 195.9 to 222.0 uA.
+
+Slow trim line on wake-up
+-------------------------
+
+The wakeup bench at codes 0 and 63 gave 7.28 and 7.25 us at tt against 1.49 us at code 32 (``signoff sim signoff/tutti_buffer.toml wakeup --corner tt --at code=0,63``), and at code 63 out settled first at the code-32 level and then walked 16.5 mV. The trim line pt was charged by 0.98 uA into the 125 unit gates and a 2000 um2 MOS capacitor (see Dip on wake-up), so it settled about 5 us after the release.
+
+With the replica reference and no capacitor the trim reference carries 2.86 uA, and the wake-up was 2.45, 2.16 and 2.41 us at codes 0, 32 and 63 at tt, still with a walk of 16.4 mV at code 63, because pt falls from avdd only as fast as that current discharges the unit gates. A kick now pulls pt down at wake-up. A small PMOS whose gate is on pt senses it against a stacked sink of about 77 nA, and while pt sits near avdd it turns on a switch that lets an NMOS of about 5 uA (gate on nb) pull pt. The sense falls off as pt reaches its level, so the kick ends without a dip, and pd holds the sense node low in power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Code 0
+     - Code 32
+     - Code 63
+   * - tt
+     - 1.577 us
+     - 1.617 us
+     - 1.679 us
+   * - ss_cold
+     - 1.688 us
+     - 1.641 us
+     - 1.551 us, 5.8 mV over
+   * - ff_hot
+     - 1.461 us
+     - 1.535 us
+     - 1.610 us
+
+The figures are wake_us from ``signoff sim signoff/tutti_buffer.toml wakeup --corner CORNER --at code=0,63`` with the core extracted, and overshoot_mv where it is above 0.2 mV. The project's row wake_up_trimmed holds 2.5 us at the three codes.
+
+Trim readiness from an open loop
+--------------------------------
+
+Once the trim reference was taken from out, the model bench missed model_wake_up by 679.7% at code 0 at tt (``signoff sim signoff/tutti_buffer.toml model --corner tt``). bias_wake ran with the loop open, so out sat near avss and crept from 30 to 118 mV over 20 us, and the copy of one trim unit followed that creep. trim_ready_us read 12.97 us at tt, and 1.90 to 9.15 us at the other corners and on other cells. bias_wake now runs as a follower. trim_ready_us is then 1.60, 1.50 and 1.51 us and the model's worst errors are 5.1, 11.8 and 3.8% at tt, ss_cold and ff_hot (codes 0, 32 and 63).
 
 Drawing the core
 ----------------

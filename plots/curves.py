@@ -15,8 +15,8 @@ corners = {"tt": "tt, 3.3 V, 27 C", "ss_cold": "ss, 3.0 V, -40 C", "ff_hot": "ff
 colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
-def table(corner, bench, name, subfolder=""):
-    pattern = os.path.join(runs, corner, bench, "spec", bench, corner, subfolder, name)
+def table(corner, bench, name, subfolder="", folder=None):
+    pattern = os.path.join(runs, corner, bench, "spec", bench, folder or corner, subfolder, name)
     paths = glob.glob(pattern)
     if len(paths) != 1:
         sys.exit(f"curves: {pattern} matches {len(paths)} files")
@@ -41,12 +41,13 @@ def save(fig, name):
         sys.exit(f"curves: {path} is over 400 kB")
 
 
-def corner_curves(bench, name, xlabel, ylabel, scale=1.0, axis=None, **style):
+def corner_curves(bench, name, xlabel, ylabel, scale=1.0, axis=None, code=None, **style):
     """One curve a corner from the first two columns of a bench's table."""
     fig, axes = figure()
     draw = getattr(axes, axis or "plot")
     for corner, label in corners.items():
-        data = table(corner, bench, name)
+        folder = None if code is None else f"{corner}_code_{code}"
+        data = table(corner, bench, name, folder=folder)
         draw(data[:, 0], data[:, 1] * scale, color=colours[corner], label=label, **style)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
@@ -77,21 +78,29 @@ phase.set_xlabel("frequency (Hz)")
 phase.legend(fontsize=7)
 save(fig, "loop_gain.png")
 
-# wake-up, transistors and model
-fig, axes = figure()
-for corner, label in corners.items():
-    data = table(corner, "wakeup", "wakeup.txt")
-    axes.plot(data[:, 0] * 1e6, data[:, 1], color=colours[corner], label=f"{label}, transistors")
-    model = table(corner, "model", "wakeup.txt", "wakeup_model_code32")
-    axes.plot(model[:, 0] * 1e6, model[:, 1], color=colours[corner], linestyle="--", label=f"{label}, model")
-axes.set_xlim(1.5, 6)
-axes.set_xlabel("time (us), pd released at 2 us")
-axes.set_ylabel("out (V)")
-axes.legend(fontsize=7)
+# wake-up at codes 0, 32 and 63, transistors and model, against the final level
+codes = (0, 32, 63)
+fig, panels = plt.subplots(len(codes), 1, figsize=(6.4, 6.4), dpi=110, sharex=True)
+for code, axes in zip(codes, panels):
+    axes.grid(True, alpha=0.3)
+    for corner, label in corners.items():
+        data = table(corner, "wakeup", "wakeup.txt", folder=f"{corner}_code_{code}")
+        model = table(corner, "model", "wakeup.txt", f"wakeup_model_code{code}")
+        for curve, style, kind in ((data, "-", "transistors"), (model, "--", "model")):
+            final = curve[-1, 1]
+            axes.plot(curve[:, 0] * 1e6, (curve[:, 1] - final) * 1e3, color=colours[corner],
+                      linestyle=style, label=f"{label}, {kind}")
+    for band in (-1, 1):
+        axes.axhline(band, color="black", linewidth=0.5)
+    axes.set_ylim(-10, 10)
+    axes.set_ylabel(f"code {code}\nout - final (mV)")
+panels[0].legend(fontsize=6, ncol=2)
+panels[-1].set_xlim(2, 6)
+panels[-1].set_xlabel("time (us), pd released at 2 us")
 save(fig, "wake_up.png")
 
 # supply rejection, noise, offset against code, output current
-fig, axes = corner_curves("psrr", "psrr.txt", "frequency (Hz)", "supply rejection (dB)", axis="semilogx")
+fig, axes = corner_curves("psrr", "psrr.txt", "frequency (Hz)", "supply rejection at code 32 (dB)", axis="semilogx", code=32)
 save(fig, "supply_rejection.png")
 
 fig, axes = corner_curves("noise", "noise.txt", "frequency (Hz)", "output noise (nV/rtHz)", scale=1e9, axis="loglog")

@@ -85,10 +85,12 @@ proc run {config folder name bench options} {
     set figures {}
     set verdicts {}
     set problems {}
-    if {[regexp -line "^$bench \[^:\]*: (\\w+=.*)\$" $output -> list]} {
+    # a bench run at several trim codes prints one line a code
+    foreach {line where list} [regexp -all -inline -line "^$bench (\[^:\]*): (\\w+=.*)\$" $output] {
+        set suffix [expr {[regexp {code=(\d+)} $where -> code] ? " at code $code" : ""}]
         foreach pair [split $list ,] {
             if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value] && [is_number $value]} {
-                dict set figures $figure $value
+                dict set figures $figure$suffix $value
             } else {
                 lappend problems "unreadable figure '[string trim $pair]'"
             }
@@ -172,7 +174,7 @@ foreach bench $benches {
             set cell [dict get $result figures $figure]
             dict for {row verdict} [dict get $result verdicts] {
                 if {[lindex $verdict 0] eq "missed" && [dict exists $rows $row figure]
-                        && [dict get $rows $row figure] eq "$bench.$figure"} {
+                        && [dict get $rows $row figure] eq "$bench.[lindex $figure 0]"} {
                     append cell ", misses $row"
                 }
             }

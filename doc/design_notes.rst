@@ -247,6 +247,14 @@ No remedy below was kept, and the finding stays open in signoff/pending against 
      - Gain of 1.5 from a ratio of res_high_po resistors, armed by the flags of the edge catch for about 50 ns, about 0.15 uA per branch when idle
      - 179.5, 143.6 and 72.2 mV (tt, ss_cold, ff_hot), 81.3 to 218.6 mV at the crossings (218.6 mV at ff_m40c_3v6). Loop gain smooth and every other row of follow, loop, short, wakeup, ramp, powerdown, supply, classab and psrr held at corners and crossings.
      - ``signoff run signoff/tutti_buffer.toml`` missed model_wake_up at every corner (20.6, 25.7 and 22.0 %), because the catch arms during the wake-up and speeds it from 1.49, 1.54 and 1.41 us to 1.33, 1.38 and 1.26 us. Short-circuit current 5.99 to 6.88 mA sourcing and 6.03 to 7.14 mA sinking (4.75 mA sinking at ss_105c_3v0), supply current 222.4 uA at tt.
+   * - Level catch 5 again, on the reworked trim line and model (old output stage)
+     - As above, with a wake-up guard (a weak pb copy charging a capacitor) that keeps the catch disarmed after pd falls
+     - 103.0 mV at tt, but out settled 22.8 mV above vref, and the model bench stopped at its loop fit (6.2 dB, 2.70 MHz)
+     - The idle trickle through the pairs holds gp at DC against the main loop. Without the trickle the vref PMOS conducted backwards from gp (out 28.8 mV high), and pairs enabled from the flags alone latched (out 49.6 mV high, 1.31 mA supply).
+   * - Level catch 6, held off during a short (old output stage)
+     - No idle trickle. Detectors sense out within about 70 mV of avss or near avdd, the tails are biased only while out sits at a rail with a flag up, and the pairs switch in once out leaves the rail. The out and vref pairs have a quarter of the reference pairs' tail, the vref side is folded into the gp_ref pair's PMOS mirror, the gn_ref pair reaches gn through a switch (without it the sink limit fell from 7.72 to 6.69 mA), 0.8 pF on gp_ref and gn_ref, a 12 by 12 um hold capacitor.
+     - 87.8, 57.4 and 166.5 mV against 965.0, 750.5 and 911.1 mV without (tt, ss_cold, ff_hot). At the crossings 104.1 and 132.7 mV (ss_105c_3v0, ss_105c_3v6), 114.9, 151.3 and 155.7 mV (ff_m40c_3v0, ff_m40c_3v6, ff_105c_3v0), 86.0 and 143.7 mV (tt_m40c_3v0, tt_105c_3v6), 106.4 and 148.4 mV (ss_rc_low_m40c_3v0, ff_rc_high_105c_3v6), against 651.2 to 1016.1 mV without. Settling 0.37, 0.31 and 0.48 us. model_wake_up 4.30, 11.12 and 4.33 % with no term for the catch, which stayed disarmed during the wake-up (designer deck, ss_cold, code 63). Short-circuit current up by the detectors' 0.03 mA, supply 244.2 uA at tt, powerdown 8.81 nA at ff_hot, loop smooth at tt_105c_3v6 (3.68 MHz, 71.8 deg).
+     - The loop at ff_105c_3v0 lost its operating point (dynamic gmin, true gmin and source stepping failed, the transient operating point gave a loop gain of -132 dB), and operating_point printed 2 messages at ff_hot against 1. In designer decks the same netlist in another device order converged there, and three random orders without the catch converged on dynamic gmin at ff_105c_3v0 and tt_105c_3v6 where the catch needed true gmin. Keepers on every idle pair node, and detectors driven from the gate of out, each lost the operating point at another crossing. Run on the old output stage, before the clamps were redesigned.
 
 Stack-node pulls not caught
 ---------------------------

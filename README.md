@@ -6,6 +6,7 @@ tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, bu
                  avdd
   ibias ──► bias ──── pb, nb, pt ──────────┬────────────────┐
   pd ─────►  │  pdb                        │                │
+  out ────►  │  (trim reference)           │                │
              ▼                             ▼                ▼
   vref ──► core ────── gn ─────────► classab ── gp, gn ──► output ──┬──► out
   trim[5:0]─┘ ▲ inm                        ▲ gn                     │
@@ -15,54 +16,58 @@ tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, bu
 
 The full characteristics, the trim routine, the power-down behaviour and the model are in the datasheet (doc/datasheet.rst). The buffer holds no logic of its own, since pd and the trim code come from the PMIC's registers, so there is no logic bench, logic flow or logic fault.
 
-The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. A sense resistor in each output source turns on a clamp that pulls the gate back. A Miller capacitor with a res_high_po nulling resistor compensates the loop.
+The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. Each output device has a sense resistor in its source and a clamp whose gate sits on a diode biased at 1 uA and stacked on the resistor, so in a short the clamp takes the whole gate pull and sets the current limit. A Miller capacitor with a res_high_po nulling resistor compensates the loop.
 
-Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up.
+Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up. The trim units' current comes from a replica of the input pair that a res_high_po divider unbalances by a fixed fraction of out, so the trim step tracks the pair's transconductance and holds over temperature. A kick pulls the trim line to its level at wake-up.
 
 ## Results
 
-tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted, except the model's row, which compares the Verilog-A model with the same transistors. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own.
+tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted, except the model's row, which compares the Verilog-A model with the same transistors. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own. Rows that a trimmed part can change run at codes 0, 32 and 63, and the drift row solves each trimmed sample again at -40 and 105 C with the code found at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.40 mV | -0.35 mV | -0.51 mV |
-| Open-loop DC gain | 60 dB min | 73.2 dB | 75.7 dB | 68.2 dB |
-| Unity-gain phase margin | 55 deg min | 72.9 deg | 78.3 deg | 67.3 deg |
-| Unity-gain bandwidth (stretch) | 3 MHz min | 4.28 MHz | 4.48 MHz | 4.03 MHz |
-| Supply rejection at 100 kHz (stretch) | 30 dB min | 57.7 dB | 59.0 dB | 56.0 dB |
-| Short-circuit current, sourcing | 4 to 16 mA | 9.40 mA | 7.89 mA | 8.47 mA |
-| Short-circuit current, sinking | 4 to 16 mA | 7.66 mA | 6.43 mA | 8.28 mA |
-| Wake-up to 1 mV | 20 us max | 1.49 us | 1.52 us | 1.38 us |
-| Supply current with the 120 uA load | 440 uA max at tt | 195.9 uA | | |
-| Power-down supply current | 1 uA max at ff_hot | | | 3.9 nA |
-| Offset before trim, 30 samples | ±15.75 mV | -4.88 to 2.63 mV | | |
-| Offset after trim, 30 samples | ±0.5 mV | -0.18 to 0.21 mV | | |
-| Model wake-up against transistors, codes 0, 32 and 63 (model) | ±20% | 7.2% | 12.5% | 10.8% |
+| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.61 mV | -0.56 mV | -0.80 mV |
+| Open-loop DC gain | 60 dB min | 69.5 dB | 71.3 dB | 65.4 dB |
+| Unity-gain phase margin | 55 deg min | 74.6 deg | 79.6 deg | 69.7 deg |
+| Unity-gain bandwidth (stretch) | 3 MHz min | 4.27 MHz | 4.47 MHz | 4.04 MHz |
+| Supply rejection at 100 kHz, codes 0, 32, 63 (stretch) | 30 dB min | 53.9, 57.8, 61.2 dB | 54.6, 59.1, 61.1 dB | 52.7, 56.0, 60.1 dB |
+| Short-circuit current, sourcing | 4 to 16 mA | 9.70 mA | 8.06 mA | 11.37 mA |
+| Short-circuit current, sinking | 4 to 16 mA | 8.87 mA | 6.81 mA | 11.08 mA |
+| Wake-up to 1 mV, codes 0, 32, 63 | 20 us max | 1.60, 1.64, 1.70 us | 1.72, 1.67, 1.57 us | 1.49, 1.56, 1.63 us |
+| Supply current with the 120 uA load | 440 uA max at tt | 230.1 uA | | |
+| Power-down supply current | 1 uA max at ff_hot | | | 4.5 nA |
+| Offset before trim, 30 samples | ±15.75 mV | -3.03 to 2.33 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.26 to 0.30 mV | | |
+| Offset drift after trim, 30 samples | 5 uV/C max | 0.13 to 2.14 uV/C | | |
+| Model wake-up against transistors, worst of codes 0, 32, 63 (model) | ±20% | 5.1% | 11.6% | -2.4% |
 
 The project adds rows of its own, from the design review.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Class-AB top source minus bottom sink | ±20 nA | 2.9 nA | 9.6 nA | -3.1 nA |
-| The same at 2.9 V | ±20 nA | | 9.7 nA | |
+| Class-AB top source minus bottom sink | ±20 nA | 3.5 nA | 9.7 nA | -1.0 nA |
+| The same at 2.9 V | ±20 nA | | 9.9 nA | |
 | Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
-| Floating PMOS current with the load | 1 uA min | 2.54 uA | 1.64 uA | 3.62 uA |
-| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.41 to 17.41 mV | | |
-| Trim reach, code 32 minus code 63 | 15.25 mV min | 15.96 to 16.94 mV | | |
-| Trim step, code 31 minus code 32 | ±1.0 mV | 0.24 to 0.83 mV | | |
-| Wake-up overshoot above the final value | 50 mV max | 0.03 mV | 0.03 mV | 0.06 mV |
-| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2005 V | 1.2026 V | 1.2007 V |
-| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.2011 V | 1.2019 V | 1.1996 V |
-| Largest excursion after a short is released | 100 mV max | 962 mV | 746 mV | 900 mV |
-| Release of a short to within 1 mV | 1 us max | 0.39 us | 0.33 us | 0.40 us |
-| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.28 MHz | |
+| Floating PMOS current with the load | 1 uA min | 2.76 uA | 1.94 uA | 3.69 uA |
+| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.49 to 17.49 mV | | |
+| Trim reach, code 32 minus code 63 | 15.25 mV min | 15.78 to 16.78 mV | | |
+| Trim step, code 31 minus code 32 | ±1.0 mV | 0.23 to 0.80 mV | | |
+| Trim step coefficient, -40 to 105 C | ±300 ppm/K | -42 ppm/K | -1 ppm/K | -69 ppm/K |
+| Wake-up to 1 mV, codes 0, 32, 63 | 2.5 us max | 1.70 us worst | 1.72 us worst | 1.63 us worst |
+| Wake-up overshoot above the final value, codes 0, 32, 63 | 50 mV max | 0.02 mV | 5.37 mV | 0.08 mV |
+| Ground rejection at 100 kHz, vref on avss, codes 0, 32, 63 | 30 dB min | 57.4, 60.9, 61.2 dB | 58.6, 62.2, 61.0 dB | 55.8, 59.0, 59.9 dB |
+| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2003 V | 1.2013 V | 1.2003 V |
+| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.1997 V | 1.2001 V | 1.1993 V |
+| Largest excursion after a short is released | 100 mV max | 790 mV | 843 mV | 672 mV |
+| Release of a short to within 1 mV | 1 us max | 0.52 us | 0.56 us | 0.46 us |
+| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.27 MHz | |
 | Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. `signoff run signoff/tutti_core.toml` holds the open-loop DC gain at 60 dB or more with only the core extracted, and gives the same 73.2, 75.7 and 68.2 dB. The crossings outside the three corners are in doc/crossings.rst, and no row is missed there.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. `signoff run signoff/tutti_core.toml` holds the open-loop DC gain at 60 dB or more with only the core extracted. The crossings outside the three corners are in doc/crossings.rst, and no row is missed there. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 962, 746 and 900 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.33 to 0.40 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the parts that belong to a later release and the two planted faults that are not caught, and `make test` prints it.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 790, 843 and 672 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.46 to 0.56 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the 2.5 V output option, which is not built yet, and the one planted fault that is not caught, and `make test` prints it.
 
 ## Model
 
@@ -122,7 +127,7 @@ The project needs these tools, which the machine image provides:
 | pd | input | avdd CMOS | power-down, active high |
 | trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
 
-The trim step is about 0.53 mV at 27 C (0.515 to 0.545 mV over the 30 samples, core extracted, in the same run). A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
+The trim step is about 0.53 mV at 27 C (0.512 to 0.543 mV over the 30 samples, core extracted, in the same run) and moves by less than 70 ppm/K from -40 to 105 C. A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
 
 ## Files
 

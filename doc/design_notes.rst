@@ -478,14 +478,14 @@ The unit current is now taken from a replica of the input pair. A divider of equ
      - -41 ppm/K
      - ``--corner ff_hot --at vdd=3.0``
 
-The trim bench at tt then gives a drift of 0.08 to 2.92 uV/K on CI's 30 samples. The replica and its reference cost 26 uA, and the supply current at tt rose from 195.9 to 222.0 uA.
+``signoff sim signoff/tutti_buffer.toml trim --corner CORNER`` then gives a drift of at most 2.92, 2.96 and 2.84 uV/K on its 30 samples at tt, ss_cold and ff_hot. The replica and its reference cost 26 uA, and the supply current at tt rose from 195.9 to 222.0 uA.
 
 Slow trim line on wake-up
 -------------------------
 
 The wakeup bench at codes 0 and 63 gave 7.28 and 7.25 us at tt against 1.49 us at code 32 (``signoff sim signoff/tutti_buffer.toml wakeup --corner tt --at code=0,63``), and at code 63 out settled first at the code-32 level and then walked 16.5 mV. The trim line pt was charged by 0.98 uA into the 125 unit gates and a 2000 um2 MOS capacitor (see Dip on wake-up), so it settled about 5 us after the release.
 
-With the replica reference and no capacitor the trim reference carries 2.86 uA, and the wake-up was 2.45, 2.16 and 2.41 us at codes 0, 32 and 63 at tt, still with a walk of 16.4 mV at code 63, because pt falls from avdd only as fast as that current discharges the unit gates. A kick now pulls pt down at wake-up. A small PMOS whose gate is on pt senses it against a stacked sink of about 77 nA, and while pt sits near avdd it turns on a switch that lets an NMOS of about 5 uA (gate on nb) pull pt. The sense falls off as pt reaches its level, so the kick ends without a dip, and pd holds the sense node low in power-down.
+With the replica reference and no capacitor the trim reference carries 2.86 uA at tt (designer deck on the same cells), and the wake-up was 2.45, 2.16 and 2.41 us at codes 0, 32 and 63 at tt, still with a walk of 16.4 mV at code 63, because pt falls from avdd only as fast as that current discharges the unit gates. A kick now pulls pt down at wake-up. A small PMOS whose gate is on pt senses it against a stacked sink of about 77 nA, and while pt sits near avdd it turns on a switch that lets an NMOS of about 5 uA (gate on nb) pull pt. The sense falls off as pt reaches its level, so the kick ends without a dip, and pd holds the sense node low in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +508,7 @@ With the replica reference and no capacitor the trim reference carries 2.86 uA, 
      - 1.535 us
      - 1.610 us
 
-The figures are wake_us from ``signoff sim signoff/tutti_buffer.toml wakeup --corner CORNER --at code=0,63`` with the core extracted, and overshoot_mv where it is above 0.2 mV. The project's row wake_up_trimmed holds 2.5 us at the three codes.
+The figures are wake_us from ``signoff sim signoff/tutti_buffer.toml wakeup --corner CORNER --at code=0,63`` with the core extracted, before the output stage's clamps were redesigned, and overshoot_mv where it is above 0.2 mV. The project's row wake_up_trimmed holds 2.5 us at the three codes.
 
 Trim readiness from an open loop
 --------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads (R1 to R6). The first cut was then reviewed from its netlists, its benches and designer decks at the three corners and the crossings (R7 to R13). Each finding below was fixed in the plan or in the circuit, except R10, which is open. The last column gives what the named test or run showed on the schematic, before the core was drawn. The figures with the core extracted are in the README, and those at the crossings in the crossings page.
+The plan was reviewed before design work by working concrete cases through it at the worst corner, with real loads (R1 to R6). The first cut was then reviewed from its netlists, its benches and designer decks at the three corners and the crossings (R7 to R13). The drawn core and the model were reviewed next, with the trim codes that a trimmed part has (R14 to R19). Each finding below was fixed in the plan or in the circuit, except R10, which is open, and R19, which is taken with the 2.5 V output option. For R1 to R13 the last column gives what the named test or run showed on the schematic, before the core was drawn. For R14 to R18 it gives the signoff run with the core extracted, except the clamps' currents with a clamp tied off and at the crossings, which are ``signoff sim`` runs (design notes, Current limits set by the gate drive). The figures with the core extracted are in the README, and those at the crossings in the crossings page.
 
 .. list-table::
    :header-rows: 1
@@ -91,5 +91,41 @@ The plan was reviewed before design work by working concrete cases through it at
      - The fixture feeds the bias generator and the trim pins from sources that ramp and ripple with avdd. The powerdown bench uses the gear method.
      - psrr and powerdown at the three corners.
      - psrr_100k_db is 58.4, 59.7 and 56.6 dB with the generator rippled. ipd_ua keeps its mean of 3.9 nA at ff_hot.
+   * - R14
+     - wakeup at codes 0 and 63, where the trim line settled about 5 us after the release: 7.28 and 7.25 us at tt against 1.49 us at code 32, and out walked 16.5 mV after first settling at code 63
+     - serious
+     - The trim reference is a replica of the input pair, with no MOS capacitor on pt, and a kick pulls pt from avdd at wake-up until a sense PMOS on pt turns off. The model carries the trim correction through a lag of its own, fitted from the current of a copy of one trim unit in bias_wake, which runs as a follower because the trim reference is taken from out.
+     - The locked rows wake_up and wake_overshoot and the project's row wake_up_trimmed (2.5 us) run at codes 0, 32 and 63. The model bench compares the wake-up at the three codes and prints the worst error as wake_error_pct.
+     - wake_us at codes 0, 32 and 63 is 1.60, 1.64 and 1.70 us at tt, 1.72, 1.67 and 1.57 us at ss_cold and 1.49, 1.56 and 1.63 us at ff_hot, and out overshoots by at most 5.37 mV (ss_cold, code 63). The model's worst error is 5.1, 11.6 and -2.4%.
+   * - R15
+     - trim at tt with the code found at 27 C solved again at -40 and 105 C, 40 samples, where the drift reached 11 uV/K on samples trimmed 7 to 9 steps
+     - serious
+     - The unit current is the difference current of a replica of the input pair unbalanced by 70.6 mV taken from out by a res_high_po divider, so the step is a resistor ratio times out and its gm term cancels that of the input pair.
+     - The trim bench solves each sample again at -40 and 105 C in the same run and prints offset_m40_mv, offset_105_mv, drift_uv_per_c and the step at both temperatures, and tcltest cases check the drift against known answers and fail on a missing, garbled or unchanged temperature. trim_sweep prints step_tc_ppm, and the project's row trim_step_tc holds it within 300 ppm/K.
+     - On the 30 samples the drift is 0.13 to 2.14 uV/C, and the offset is -0.25 to 0.41 mV at -40 C and -0.30 to 0.30 mV at 105 C. step_tc_ppm is -42, -1 and -69 ppm/K at tt, ss_cold and ff_hot. A record of 200 samples at tt (seed 7, datasheet) reaches 3.82 uV/C.
+   * - R16
+     - short at the three corners with each clamp's gate disabled, where the sink current did not move and the source current moved by 0 to 35%
+     - serious
+     - Each clamp's gate sits on a diode of 25 clamp fingers, biased at 1 uA and stacked on the sense resistor's inner node, so the clamp takes the whole 10 uA gate pull at about 0.3 V across 33 Ohm (PMOS) or 27 Ohm (NMOS). The output NMOS is doubled to 80 um so that the gate drive reaches above the clamp's level.
+     - The short bench prints iclamp_p_ua and iclamp_n_ua. The planted faults clamp_gate_on_supply and nclamp_gate_on_ground each disable a clamp.
+     - The clamps carry 10.14 to 10.27 uA in a short at the corners and 10.09 to 10.29 uA at the nine crossings, and the limits are 8.06 to 11.37 mA sourcing and 6.81 to 11.08 mA sinking at the corners. With a clamp tied off the short gives 21.99, 17.18 and 26.72 mA sourcing and 18.35, 15.64 and 20.33 mA sinking (tt, ss_cold, ff_hot), so both faults are caught.
+   * - R17
+     - psrr with 1 V AC on avss, where ground rejection was not tested (33.0 dB at 100 kHz at tt with vref on a quiet ground)
+     - moderate
+     - The psrr bench ripples avss once with vref's source returned to avss, the product's case, and once with vref on a quiet ground. The datasheet states that vref is referred to avss.
+     - psrr prints psrr_avss_100k_db and psrr_avss_quiet_100k_db, and the project's row psrr_avss_100k holds the product's case at 30 dB at codes 0, 32 and 63.
+     - psrr_avss_100k_db is 57.4, 58.6 and 55.8 dB at the worst code (tt, ss_cold, ff_hot), and 31.1 to 31.9 dB with vref on a quiet ground.
+   * - R18
+     - psrr at code 0 (52.9 dB at 100 kHz) and code 63, and trim pins that the fixture's comment said rippled with avdd but had no ac term
+     - moderate
+     - The trim pins' sources carry the avdd ripple on every set bit, as the comment says.
+     - The locked row psrr_100k runs at codes 0, 32 and 63.
+     - psrr_100k_db over the three codes is 53.9 to 61.2 dB at tt, 54.6 to 61.1 dB at ss_cold and 52.7 to 60.1 dB at ff_hot, lowest at code 0.
+   * - R19
+     - loop at 100 pF on out, where the phase margin is 48.5, 57.4 and 41.1 deg
+     - moderate
+     - Open, taken with the 2.5 V output option.
+     - The loop bench at 100 pF in both output modes, with a project row at 45 deg.
+     - Not run yet.
 
-The project's own rows in signoff/tutti_buffer.toml are held in every ``signoff run``: class_ab_balance at every corner and class_ab_balance_low_supply (R1, R11, within 20 nA), trim_reach_down and trim_reach_up (R2, R9, 15.25 mV or more), trim_msb_step (R2, within 1.0 mV), stack_headroom (R5, 0.1 V or more), floating_pmos_current (R6, 1 uA or more), wake_overshoot (R7, 50 mV or less), supply_ramp_fast and supply_ramp_slow (R8, 1.25 V or less), and the stretch row unity_gain_bandwidth_hot (R12). Every result above is from ``make sim`` at the named corner, except the runs given with ``--at`` (``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER --at ...``), the sigma of top minus bottom and the gmin-stepping runs, which were designer decks on the same cells and fixture.
+The project's own rows in signoff/tutti_buffer.toml are held in every ``signoff run``: class_ab_balance at every corner and class_ab_balance_low_supply (R1, R11, within 20 nA), trim_reach_down and trim_reach_up (R2, R9, 15.25 mV or more), trim_msb_step (R2, within 1.0 mV), stack_headroom (R5, 0.1 V or more), floating_pmos_current (R6, 1 uA or more), wake_overshoot (R7, R14, 50 mV or less at codes 0, 32 and 63), wake_up_trimmed (R14, 2.5 us or less at codes 0, 32 and 63), trim_step_tc (R15, within 300 ppm/K), psrr_avss_100k (R17, 30 dB or more at codes 0, 32 and 63), supply_ramp_fast and supply_ramp_slow (R8, 1.25 V or less), and the stretch row unity_gain_bandwidth_hot (R12). Every result of R1 to R13 is from ``make sim`` at the named corner, except the runs given with ``--at`` (``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER --at ...``), the sigma of top minus bottom and the gmin-stepping runs, which were designer decks on the same cells and fixture.

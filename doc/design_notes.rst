@@ -273,44 +273,9 @@ Each clamp was a single MOS across its sense resistor (110 Ohm on the PMOS side,
 
 Each clamp's gate now sits on a diode of 25 clamp fingers (2 um each), biased at 1 uA from a fifth of an nb or pb copy and stacked on the sense resistor's inner node, so the clamp's Vgs is the diode's plus the drop across the resistor. The clamp idles near 50 nA (44 to 58 nA at the three corners) and takes the whole 10 uA gate pull with about 0.3 V across the resistor, so the sense resistors were cut to about 33 Ohm (PMOS) and 27 Ohm (NMOS). Equal 2 um fingers are used, because the threshold moves about 50 mV from 2 to 30 um fingers (0.893, 0.923 and 0.947 V for 2, 5 and 30 um at tt). With a 40 um output NMOS, gn stopped at 2.78 V at ss, 3.0 V and 105 C, and the clamp took only 5.4 uA of the pull at 7.06 mA (designer deck on the short bench's cells), so the output NMOS was doubled to 80 um and the class-AB stack's lower NMOS diode to 10 um, an eighth of it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
+The clamps then carry 10.14 to 10.24 uA (PMOS) and 10.15 to 10.27 uA (NMOS) in a short, for limits of 9.70, 8.06 and 11.37 mA sourcing and 8.88, 6.81 and 11.08 mA sinking (``signoff sim signoff/tutti_buffer.toml short --corner CORNER``, tt, ss_cold, ff_hot), and 10.09 to 10.29 uA for 8.71 to 11.31 mA and 7.59 to 11.02 mA at the nine crossings (crossings page). With the PMOS clamp's gate on avdd (clamp_gate_on_supply) the source current is 21.99, 17.18 and 26.72 mA, and short_source fails at every corner. With the NMOS clamp's gate on avss (nclamp_gate_on_ground) the sink current is 18.35, 15.64 and 20.33 mA, and short_sink fails at tt and ff_hot, so both faults are caught. The gate drive reaches at least 1.38 times the sink limit (15.21 against 11.02 mA at ff_105c_3v0) and 1.65 times the source limit (15.16 against 9.20 mA at ss_105c_3v0). source_sense_bypassed still gives 46.2, 38.5 and 53.7 mA.
 
-   * - Corner or crossing
-     - Source, mA
-     - PMOS clamp, uA
-     - Sink, mA
-     - NMOS clamp, uA
-   * - tt, ss_cold, ff_hot
-     - 9.70, 8.06, 11.37
-     - 10.14, 10.14, 10.24
-     - 8.88, 6.81, 11.08
-     - 10.23, 10.15, 10.27
-   * - ss_105c_3v0, ss_105c_3v6
-     - 9.20, 9.24
-     - 10.14, 10.24
-     - 8.89, 8.93
-     - 10.13, 10.25
-   * - ff_m40c_3v0, ff_m40c_3v6, ff_105c_3v0
-     - 9.95, 10.00, 11.31
-     - 10.18, 10.27, 10.16
-     - 8.40, 8.44, 11.02
-     - 10.19, 10.29, 10.16
-   * - tt_m40c_3v0, tt_105c_3v6
-     - 8.97, 10.27
-     - 10.10, 10.17
-     - 7.59, 9.99
-     - 10.17, 10.26
-   * - ss_rc_low_m40c_3v0, ff_rc_high_105c_3v6
-     - 10.54, 8.71
-     - 10.09, 10.26
-     - 8.86, 8.55
-     - 10.15, 10.28
-
-The corners are ``signoff sim signoff/tutti_buffer.toml short --corner CORNER`` and the crossings ``signoff sim crossings/tutti_buffer.toml short --corner CORNER --at temp=T --at vdd=V``. With the PMOS clamp's gate on avdd (clamp_gate_on_supply) the source current is 21.99, 17.18 and 26.72 mA, and short_source fails at every corner. With the NMOS clamp's gate on avss (nclamp_gate_on_ground) the sink current is 18.35, 15.64 and 20.33 mA, and short_sink fails at tt and ff_hot, so both faults are caught. The gate drive reaches at least 1.38 times the sink limit (15.21 against 11.02 mA at ff_105c_3v0) and 1.65 times the source limit (15.16 against 9.20 mA at ss_105c_3v0). source_sense_bypassed still gives 46.2, 38.5 and 53.7 mA.
-
-The bigger NMOS and the clamp bias raised the supply current from 222.0 to 230.1 uA at tt and cut the DC gain by 2.6 to 3.9 dB (69.5, 71.3 and 65.4 dB, and 65.1 dB at ff_rc_high_105c_3v6). The follow error moved by -0.18 to -0.25 mV (-0.61 mV at tt). Phase margin, bandwidth, wake-up, power-down current and supply rejection moved by less than 1 deg, 0.05 MHz, 0.03 us, 0.03 nA and 0.6 dB. After a short is released out now stalls short of its level (0.41 V after a short to avss and 1.87 V after a short to avdd at tt), with a largest excursion of 790, 843 and 672 mV and a return within 1 mV in 0.52, 0.56 and 0.46 us.
+The bigger NMOS and the clamp bias cost 8.1 uA of supply (230.1 uA at tt) and 2.6 to 3.9 dB of DC gain (69.5, 71.3 and 65.4 dB), and moved the follow error by -0.18 to -0.25 mV. Phase margin, bandwidth, wake-up, power-down current and supply rejection moved by less than 1 deg, 0.05 MHz, 0.03 us, 0.03 nA and 0.6 dB. After a short is released out now stalls short of its level (0.41 V after a short to avss and 1.87 V after a short to avdd at tt), with a largest excursion of 790, 843 and 672 mV.
 
 Gmin stepping in the operating point
 ------------------------------------
@@ -485,30 +450,9 @@ Slow trim line on wake-up
 
 The wakeup bench at codes 0 and 63 gave 7.28 and 7.25 us at tt against 1.49 us at code 32 (``signoff sim signoff/tutti_buffer.toml wakeup --corner tt --at code=0,63``), and at code 63 out settled first at the code-32 level and then walked 16.5 mV. The trim line pt was charged by 0.98 uA into the 125 unit gates and a 2000 um2 MOS capacitor (see Dip on wake-up), so it settled about 5 us after the release.
 
-With the replica reference and no capacitor the trim reference carries 2.86 uA at tt (designer deck on the same cells), and the wake-up was 2.45, 2.16 and 2.41 us at codes 0, 32 and 63 at tt, still with a walk of 16.4 mV at code 63, because pt falls from avdd only as fast as that current discharges the unit gates. A kick now pulls pt down at wake-up. A small PMOS whose gate is on pt senses it against a stacked sink of about 77 nA, and while pt sits near avdd it turns on a switch that lets an NMOS of about 5 uA (gate on nb) pull pt. The sense falls off as pt reaches its level, so the kick ends without a dip, and pd holds the sense node low in power-down.
+With the replica reference and no capacitor the trim reference carries 2.86 uA at tt (designer deck on the same cells), and wakeup gave 2.45, 2.16 and 2.41 us at codes 0, 32 and 63 at tt, still with a walk of 16.4 mV at code 63, because pt falls from avdd only as fast as that current discharges the unit gates. A kick now pulls pt down at wake-up. A small PMOS whose gate is on pt senses it against a stacked sink of about 77 nA, and while pt sits near avdd it turns on a switch that lets an NMOS of about 5 uA (gate on nb) pull pt. The sense falls off as pt reaches its level, so the kick ends without a dip, and pd holds the sense node low in power-down.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - Code 0
-     - Code 32
-     - Code 63
-   * - tt
-     - 1.577 us
-     - 1.617 us
-     - 1.679 us
-   * - ss_cold
-     - 1.688 us
-     - 1.641 us
-     - 1.551 us, 5.8 mV over
-   * - ff_hot
-     - 1.461 us
-     - 1.535 us
-     - 1.610 us
-
-The figures are wake_us from ``signoff sim signoff/tutti_buffer.toml wakeup --corner CORNER --at code=0,63`` with the core extracted, before the output stage's clamps were redesigned, and overshoot_mv where it is above 0.2 mV. The project's row wake_up_trimmed holds 2.5 us at the three codes.
+With the kick, ``signoff sim signoff/tutti_buffer.toml wakeup --corner CORNER --at code=0,63`` with the core extracted, before the output stage's clamps were redesigned, gave 1.577, 1.617 and 1.679 us at codes 0, 32 and 63 at tt, 1.688, 1.641 and 1.551 us at ss_cold (overshoot 5.8 mV at code 63) and 1.461, 1.535 and 1.610 us at ff_hot, with overshoot_mv 0.11 mV or less elsewhere. The project's row wake_up_trimmed holds 2.5 us at the three codes.
 
 Trim readiness from an open loop
 --------------------------------

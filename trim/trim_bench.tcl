@@ -27,10 +27,14 @@ proc trim::bench::measure {root header netlist folder code} {
     if {[catch {results::figure $log offset_mv} offset]} {
         error "code $code: $offset, see $log"
     }
-    if {[string match "*Transient op finished*" [results::contents $log]]} {
-        puts stderr "trim: code $code converged only through the transient operating point"
-    }
+    warn_transient $log "code $code"
     return $offset
+}
+
+proc trim::bench::warn_transient {log what} {
+    if {[string match "*Transient op finished*" [results::contents $log]]} {
+        puts stderr "trim: $what converged only through the transient operating point"
+    }
 }
 
 # The temperature is moved with option temp inside one run to keep the sample's mismatch draw.
@@ -98,9 +102,7 @@ proc trim::bench::over_temperature {root header netlist folder reference code} {
     if {[catch {read_temperatures $log $reference} points]} {
         error "over temperature at code $code: $points, see $log"
     }
-    if {[string match "*Transient op finished*" [results::contents $log]]} {
-        puts stderr "trim: code $code converged only through the transient operating point over temperature"
-    }
+    warn_transient $log "code $code over temperature"
     return $points
 }
 

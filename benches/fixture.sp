@@ -1,6 +1,6 @@
 * common surroundings of the buffer benches
 
-.param code=32 supply_ac=0 ground_ac=0 vref_on_avss=0 supply_start={vdd} ramp=1u vref_start=1.2 vref_edge=1u vref_ac=0
+.param code=32 sel_2v5=0 cl=20p supply_ac=0 ground_ac=0 vref_on_avss=0 supply_start={vdd} ramp=1u vref_start=1.2 vref_edge=1u vref_ac=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
@@ -36,6 +36,10 @@ rtrim3 trim_s3 trim3 1k
 rtrim4 trim_s4 trim4 1k
 rtrim5 trim_s5 trim5 1k
 
+* output level pin, high for 2.5 V
+vsel sel_s 0 dc {sel_2v5*vdd} ac {sel_2v5*supply_ac} pwl(0 {sel_2v5*supply_start} {ramp} {sel_2v5*vdd})
+rsel sel_s sel_2v5 1k
+
 * test pin load
 rload out avss 10k
-cload out avss 20p
+cload out avss {cl}

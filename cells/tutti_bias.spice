@@ -1,6 +1,6 @@
 * tutti_bias
 
-.subckt tutti_bias avdd avss ibias pd pdb nb pb pt out
+.subckt tutti_bias avdd avss ibias pd pdb nb pb pt rhi rlo
 
 * reference diode on ibias
 * every nmos copy is this self-cascoded pair, a 64 um2 lower device for matching under a 4x wider upper device
@@ -37,20 +37,9 @@ xrnb ndiode nb avss sky130_fd_pr__res_high_po w=0.35 l=54
 
 * trim unit reference
 * the step is a unit current over gm1, so the unit current is made as gm of a replica of the input
-* pair times a fixed fraction of out, which holds the step over temperature and process
+* pair times a fixed fraction of vref, which holds the step over temperature and process
 
-* divider, 70 mV across the replica's gates
-* equal units, two in parallel over eight in series, so the ratio has no temperature coefficient
-xrtrim_top1 out tap avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_top2 out tap avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom1 tap tap1 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom2 tap1 tap2 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom3 tap2 tap3 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom4 tap3 tap4 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom5 tap4 tap5 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom6 tap5 tap6 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom7 tap6 tap7 avss sky130_fd_pr__res_high_po w=1 l=20
-xrtrim_bottom8 tap7 avss avss sky130_fd_pr__res_high_po w=1 l=20
+* the 70 mV across the gates, rhi over rlo, comes from tutti_fb
 
 * replica pair on one pb unit, wells on the common source
 * w/l 40 at 2.5 uA a side is the input pair's density
@@ -58,8 +47,8 @@ xrtrim_bottom8 tap7 avss avss sky130_fd_pr__res_high_po w=1 l=20
 * and moves the step's coefficient from +236 to -41 ppm/K at tt
 xprep_tail_high rtail pb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xprep_tail_cas rcs pb rtail avdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=4 ad=13.9 as=20.9 pd=106 ps=154
-xprep_out rout out rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
-xprep_tap rtap tap rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
+xprep_hi rout rhi rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
+xprep_lo rtap rlo rcs rcs sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=20.9 as=26.1 pd=154 ps=192
 
 * difference of the halves, about 2.9 uA, into the rtap diode
 xnrep_diode rout rout avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.6 ps=8.6

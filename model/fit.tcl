@@ -6,7 +6,7 @@ namespace eval model {
     variable pi 3.141592653589793
 
     # library cells come from the netlist that signoff gives, the rest from the project
-    variable library {tutti_bias tutti_core tutti_classab tutti_output tutti_comp}
+    variable library {tutti_bias tutti_core tutti_classab tutti_output tutti_comp tutti_fb}
 }
 
 # decks

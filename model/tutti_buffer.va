@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tutti_buffer(avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5);
+module tutti_buffer(avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5, sel_2v5);
     inout avdd, avss, out;
-    input vref, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5;
+    input vref, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5, sel_2v5;
+    electrical avdd, avss, vref, out, ibias, pd, trim0, trim1, trim2, trim3, trim4, trim5, sel_2v5;
     electrical bias, trim, stage1, stage2;
 
     // loop

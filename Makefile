@@ -26,7 +26,8 @@ model:
 	@mkdir -p build/model
 	openvaf model/tutti_buffer.va -o build/model/tutti_buffer.osdi
 
-plot_benches := loop psrr wakeup noise trim_sweep load_line model
+plot_benches := loop psrr wakeup noise trim_sweep load_line model mode
+loads := 10p,20p,50p,100p,150p,200p,300p,500p,1n,2n
 corners := tt ss_cold ff_hot
 
 # fresh runs of the curves' benches at each corner, drawn with matplotlib from a venv of its own
@@ -37,7 +38,11 @@ plots: layout model build/venv/bin/python
 	  echo "signoff sim $(config) $$bench --corner $$corner"; \
 	  signoff sim $(config) $$bench --corner $$corner --out build/plots/$$corner/$$bench \
 	    > build/plots/$$corner/$$bench.log 2>&1 || { tail -3 build/plots/$$corner/$$bench.log; exit 1; }; \
-	done; done
+	done; \
+	  echo "signoff sim $(config) loop --corner $$corner --at sel_2v5=0,1 --at cl=$(loads)"; \
+	  signoff sim $(config) loop --corner $$corner --at sel_2v5=0,1 --at cl=$(loads) --out build/plots/$$corner/loop_load \
+	    > build/plots/$$corner/loop_load.log 2>&1 || { tail -3 build/plots/$$corner/loop_load.log; exit 1; }; \
+	done
 	build/venv/bin/python plots/curves.py build/plots doc
 	build/venv/bin/python layout/plot.py build/layout/tutti_core.gds doc/tutti_core_layout.png
 

@@ -47,7 +47,8 @@ xntap inm sel_2v5 tap avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 a
 
 * trim reference divider, 70 mV across the replica's gates in the 1.2 V mode
 * equal units, two in parallel over eight in series, so the ratio has no temperature coefficient
-* opened at its foot in the 2.5 V mode, where it would draw 43 uA; the switch is 0.2% of the string
+* opened at its foot in the 2.5 V mode, where it would draw 43 uA
+* the foot switch takes 0.15% of the string at ss_cold
 xrtrim_top1 out ttap avss sky130_fd_pr__res_high_po w=1 l=20
 xrtrim_top2 out ttap avss sky130_fd_pr__res_high_po w=1 l=20
 xrtrim_bottom1 ttap t1 avss sky130_fd_pr__res_high_po w=1 l=20

@@ -476,3 +476,18 @@ Simulator settings in designer decks
 ------------------------------------
 
 A designer deck without ``set ngbehavior=hsa`` gave 1.53 uA in the floating PMOS where classab gave 1.34 uA on the same cells. signoff starts ngspice with that setting, so designer decks use the same .spiceinit.
+
+Trim reference in the 2.5 V mode
+--------------------------------
+
+The trim replica's gates sat on out and on a tap 70.6 mV below it. With out at 2.5 V the replica's common source would have to sit near 3.5 V, above avdd at ss_cold, so the replica could not run in the 2.5 V mode. The trim reference divider moved into tutti_fb with the feedback divider, and NMOS switches give the replica out and the trim tap in the 1.2 V mode and the feedback nodes at 1.1 and 1.0 V, one unit or vref/12 apart, in the 2.5 V mode. The trim divider is opened at its foot in the 2.5 V mode, where it would draw 43 uA, and the 20 um switch at the foot takes 1.75 mV of the 1.2 V, 0.15% (ss_cold, a designer copy of the follow bench). The 1.2 V mode keeps its 70.6 mV. The replica's gates are kept off the tap, because their capacitance there would add to the pole that the next entry describes.
+
+Pole at the feedback tap
+------------------------
+
+In the 2.5 V mode inm sees the tap's 62 kOhm and about 0.5 pF of input gate and switch, a pole near 5 MHz against a crossover near 2 MHz. The loop bench with sel_2v5 high gave 58.3 deg at tt (``signoff sim signoff/tutti_buffer.toml loop --corner tt --at sel_2v5=1``, core extracted). A MIM capacitor across the upper 13 units cancels it. A designer copy of the loop bench with the capacitor as a parameter gave 72.0, 81.8, 89.4 and 88.0 deg at tt with 0.25, 0.5, 1 and 2 pF, with the crossover at 1.90, 2.03, 2.53 and 3.24 MHz. 0.5 pF (16 by 16 um) was kept, close to the value that makes the divider flat, so the crossover stays near the 2 MHz of a feedback factor of 0.48.
+
+Phase margin with 100 pF
+------------------------
+
+With 100 pF in place of the 20 pF the loop bench gave 53.1, 61.7 and 45.8 deg at tt, ss_cold and ff_hot on the cells before the 2.5 V option (loop, core extracted, cload edited in a copy of the fixture), and 53.6, 62.2 and 46.2 deg in the 1.2 V mode with tutti_fb in place. The design review's 48.5, 57.4 and 41.1 deg were not reproduced by these runs. The output pole gm2/CL falls to about 3 MHz, under the crossover, and the nulling resistor's zero, near 100 MHz with 1 kOhm, gave no phase there. A designer copy of the loop bench with the resistor as a parameter gave, at ff_hot in the 1.2 V mode, 46.5, 49.0, 51.4, 53.7 and 57.6 deg with 100 pF for 1, 2, 3, 4 and 6 kOhm, and 70.3 to 87.3 deg with 20 pF, while the gain margin at ss_cold fell from 15.3 dB at 1 kOhm to 10.5 dB at 3 kOhm and 8.3 dB at 4 kOhm. The resistor is now 2.6 kOhm (res_high_po, 1.41 by 10 um), which gives 58.8, 69.3 and 49.8 deg with 100 pF and 81.7, 88.6 and 75.0 deg with 20 pF in the 1.2 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner CORNER --at sel_2v5=0,1 --at cl=20p,100p``), and 81.4, 86.6 and 75.9 deg with 100 pF in the 2.5 V mode. The phase margin at 20 pF rose at every corner, and so did the unity-gain bandwidth.

@@ -112,3 +112,54 @@ save(fig, "trim.png")
 fig, axes = corner_curves("load_line", "load_line.txt", "out held at (V)", "current out of the pin (mA)")
 axes.axhline(0, color="black", linewidth=0.5)
 save(fig, "output_current.png")
+
+# phase margin against load capacitance, both output levels
+def farads(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+fig, axes = figure()
+for corner, label in corners.items():
+    path = os.path.join(runs, corner, "loop_load", "spec", "values.csv")
+    margins = {0: {}, 1: {}}
+    with open(path) as values:
+        for line in values.readlines()[1:]:
+            row, where = line.split(",")[:2]
+            words = dict(word.split("=") for word in where.split()[1:])
+            if row != "phase_margin" or "temp" in words or "vdd" in words:
+                continue
+            margins[round(float(words["sel_2v5"]))][farads(words["cl"])] = float(line.split(",")[2])
+    for mode, style, level in ((0, "-", "1.2 V"), (1, "--", "2.5 V")):
+        loads = sorted(margins[mode])
+        if len(loads) < 3:
+            sys.exit(f"curves: {path} holds {len(loads)} loads for the {level} mode")
+        degrees = [margins[mode][load] for load in loads]
+        largest = "beyond the sweep"
+        for (low, high), (above, below) in zip(zip(loads, loads[1:]), zip(degrees, degrees[1:])):
+            if above >= 45 > below:
+                share = (above - 45) / (above - below)
+                largest = f"{low * (high / low) ** share * 1e12:.0f} pF"
+                break
+        print(f"curves: {corner}, {level} mode, 45 deg up to {largest}")
+        axes.semilogx([load * 1e12 for load in loads], degrees, color=colours[corner], linestyle=style,
+                      marker=".", label=f"{label}, {level}, 45 deg up to {largest}")
+axes.axhline(45, color="black", linewidth=0.5)
+axes.set_xlabel("load capacitance on out (pF)")
+axes.set_ylabel("phase margin (deg)")
+axes.legend(fontsize=6)
+save(fig, "phase_margin_load.png")
+
+# sel_2v5 toggled while running
+fig, panels = plt.subplots(1, 2, figsize=(6.4, 3.4), dpi=110, sharey=True)
+for corner, label in corners.items():
+    data = table(corner, "mode", "mode.txt")
+    for axes, start in zip(panels, (5, 35)):
+        axes.plot(data[:, 0] * 1e6 - start, data[:, 1], color=colours[corner], label=label)
+for axes, start, edge in zip(panels, (5, 35), ("up", "down")):
+    axes.grid(True, alpha=0.3)
+    axes.set_xlim(-0.2, 2)
+    axes.set_xlabel(f"time from sel_2v5 {edge} at {start} us (us)")
+panels[0].set_ylabel("out (V)")
+panels[0].legend(fontsize=7)
+save(fig, "mode_change.png")

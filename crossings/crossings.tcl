@@ -19,41 +19,133 @@ set crossings {
 }
 
 # the shortest bench of each block
-set benches {loop follow classab short wakeup}
+set benches {loop follow follow_2v5 classab short wakeup}
 
-# rows of the configuration and everything it includes
-proc read_rows {path} {
-    set rows {}
+# rows and benches of the configuration and everything it includes
+proc read_config {path} {
+    set config [dict create rows {} benches {}]
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set row ""
+    set section ""
+    set name ""
     foreach line $lines {
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
-            set rows [dict merge $rows [read_rows $included]]
-        } elseif {[regexp {^\[\[spec\]\]} $line]} {
-            set row pending
+            set other [read_config $included]
+            foreach part {rows benches} {
+                dict set config $part [dict merge [dict get $config $part] [dict get $other $part]]
+            }
+        } elseif {[regexp {^\[\[(spec|bench)\]\]} $line -> section]} {
+            set name ""
         } elseif {[regexp {^\[} $line]} {
-            set row ""
-        } elseif {$row eq "pending" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-            set row $name
-            dict set rows $row scope "every corner"
-            dict set rows $row stretch 0
-        } elseif {$row ni {"" pending} && [regexp {^figure\s*=\s*"([^"]+)"} $line -> figure]} {
-            dict set rows $row figure $figure
-        } elseif {$row ni {"" pending} && [regexp {^stretch\s*=\s*true} $line]} {
-            dict set rows $row stretch 1
-        } elseif {$row ni {"" pending} && [regexp {^(corners|at)\s*=\s*(.+)$} $line -> key value]} {
-            set value [string map {\" "" \{ "" \} "" \[ "" \] ""} $value]
-            set scope [dict get $rows $row scope]
+            set section ""
+        } elseif {$section eq "bench" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            dict set config benches $name [dict create deck "" command ""]
+        } elseif {$section eq "bench" && $name ne "" && [regexp {^(deck|command)\s*=\s*"([^"]+)"} $line -> key value]} {
+            dict set config benches $name $key $value
+        } elseif {$section eq "spec" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            dict set config rows $name [dict create scope "every corner" stretch 0 samples 0 at {} \
+                min "" max "" figure "" bench ""]
+        } elseif {$section ne "spec" || $name eq ""} {
+            continue
+        } elseif {[regexp {^figure\s*=\s*"(([^".]+)\.[^"]+)"} $line -> figure bench]} {
+            dict set config rows $name figure $figure
+            dict set config rows $name bench $bench
+        } elseif {[regexp {^stretch\s*=\s*true} $line]} {
+            dict set config rows $name stretch 1
+        } elseif {[regexp {^(min|max|samples)\s*=\s*(\S+)} $line -> key value]} {
+            dict set config rows $name $key $value
+        } elseif {[regexp {^(corners|at)\s*=\s*(.+)$} $line -> key value]} {
+            if {$key eq "at"} {
+                foreach {- parameter list} [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|[^,\}]+)} $value] {
+                    set values {}
+                    foreach item [split [string map {\" "" \[ "" \] ""} $list] ,] {
+                        lappend values [string trim $item]
+                    }
+                    dict set config rows $name at $parameter $values
+                }
+            }
+            set value [string map [expr {$key eq "at" ? {\" "" \{ "" \} ""} : {\" "" \[ "" \] ""}}] $value]
+            set scope [dict get $config rows $name scope]
             if {$scope eq "every corner"} {
-                dict set rows $row scope "$key $value"
+                dict set config rows $name scope "$key $value"
             } else {
-                dict set rows $row scope "$scope, $key $value"
+                dict set config rows $name scope "$scope, $key $value"
             }
         }
     }
-    return $rows
+    return $config
+}
+
+# the deck parameters of a printed line, less the crossing's own temperature and supply
+proc setting {where} {
+    set pairs {}
+    foreach word [lrange [split [string trim $where]] 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value] && $key ni {temp vdd}} {
+            lappend pairs $key=$value
+        }
+    }
+    join $pairs " "
+}
+
+# whether a row's own at takes in the run at this setting
+proc covers {row setting} {
+    set keys {}
+    dict for {key values} [dict get $row at] {
+        if {$key ni {temp vdd}} {
+            lappend keys $key
+        }
+    }
+    set given {}
+    foreach pair $setting {
+        lassign [split $pair =] key value
+        dict set given $key $value
+    }
+    if {[lsort $keys] ne [lsort [dict keys $given]]} {
+        return 0
+    }
+    dict for {key value} $given {
+        if {$value ni [dict get $row at $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# runs that a row asks of each crossing, since temp and vdd come from the crossing
+proc settings_of {row} {
+    set count 1
+    dict for {key values} [dict get $row at] {
+        if {$key ni {temp vdd}} {
+            set count [expr {$count * [llength $values]}]
+        }
+    }
+    return $count
+}
+
+proc outside {row value} {
+    expr {([dict get $row min] ne "" && $value < [dict get $row min])
+        || ([dict get $row max] ne "" && $value > [dict get $row max])}
+}
+
+# why a row is left out of the crossings
+proc unjudged_reason {config name} {
+    set row [dict get $config rows $name]
+    set bench [dict get $row bench]
+    if {![dict exists $config benches $bench]} {
+        return "no bench $bench in the configuration"
+    }
+    set deck [dict get $config benches $bench deck]
+    if {$deck ne "" && ![file exists $deck]} {
+        return "$bench is not built yet ($deck is missing)"
+    }
+    if {[dict get $row samples] > 0} {
+        return "$bench draws [dict get $row samples] mismatch samples and is not a crossing bench"
+    }
+    if {[dict get $config benches $bench command] ne ""} {
+        return "$bench is a command bench and is not run at the crossings"
+    }
+    return "$bench is not run at the crossings"
 }
 
 proc is_number {text} {
@@ -85,12 +177,12 @@ proc run {config folder name bench options} {
     set figures {}
     set verdicts {}
     set problems {}
-    # a bench run at several trim codes prints one line a code
+    # a bench run at several settings of its rows' at prints one line a setting
     foreach {line where list} [regexp -all -inline -line "^$bench (\[^:\]*): (\\w+=.*)\$" $output] {
-        set suffix [expr {[regexp {code=(\d+)} $where -> code] ? " at code $code" : ""}]
+        set where [setting $where]
         foreach pair [split $list ,] {
             if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value] && [is_number $value]} {
-                dict set figures $figure$suffix $value
+                dict set figures [list $where $figure] $value
             } else {
                 lappend problems "unreadable figure '[string trim $pair]'"
             }
@@ -102,10 +194,14 @@ proc run {config folder name bench options} {
     foreach {line row verdict rest} [regexp -all -inline -line {^row (\w+), (\w+) [^:]*: (.*)$} $output] {
         if {$verdict ni {met missed}} {
             lappend problems "row $row $verdict"
-        } elseif {![regexp {^(\S+) (\S+) \(([^)]*)\)} $rest -> value unit limit] || ![is_number $value]} {
+        } elseif {![regexp {^(\S+) (\S+) \(([^)]*)\) at ([^;]*)(?:; (\d+) values)?} $rest -> value unit limit where count]
+                || ![is_number $value]} {
             lappend problems "row $row unreadable"
         } else {
-            dict set verdicts $row [list $verdict $value $unit $limit $rest]
+            if {$count eq ""} {
+                set count 1
+            }
+            dict set verdicts $row [list $verdict $value $unit $limit $rest [setting $where] $count]
         }
     }
     set missed [llength [lsearch -all -index 0 -exact [dict values $verdicts] missed]]
@@ -128,15 +224,37 @@ proc table {widths header rows} {
     join $lines \n
 }
 
+set commit [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain --untracked-files=no] ne ""} {
+    append commit " with local changes"
+}
+set config_rows [read_config $config]
+set rows [dict get $config_rows rows]
+
 file delete -force $folder
 file mkdir $folder
-set rows [read_rows $config]
 set results {}
 set started [clock seconds]
 foreach {name corner temp vdd} $crossings {
     set options [list --corner $corner --at temp=$temp --at vdd=$vdd]
     foreach bench $benches {
-        dict set results $name $bench [run $config $folder $name $bench $options]
+        set result [run $config $folder $name $bench $options]
+
+        # every row of the bench, at every setting of its own at
+        dict for {row fields} $rows {
+            if {[dict get $fields bench] ne $bench} {
+                continue
+            }
+            if {![dict exists $result verdicts $row]} {
+                dict lappend result problems "row $row not judged"
+                continue
+            }
+            set count [lindex [dict get $result verdicts $row] 6]
+            if {$count != [settings_of $fields]} {
+                dict lappend result problems "row $row judged at $count of [settings_of $fields] settings"
+            }
+        }
+        dict set results $name $bench $result
     }
 }
 set seconds [expr {[clock seconds] - $started}]
@@ -154,27 +272,32 @@ lappend text "[table {30 70} {Crossing Options} $body]\n"
 
 # figure tables, one for each bench
 foreach bench $benches {
-    set names {}
+    set keys {}
     foreach name $labels {
-        foreach figure [dict keys [dict get $results $name $bench figures]] {
-            if {$figure ni $names} {
-                lappend names $figure
+        foreach key [dict keys [dict get $results $name $bench figures]] {
+            if {$key ni $keys} {
+                lappend keys $key
             }
         }
     }
     set body {}
-    foreach figure $names {
-        set cells [list $figure]
+    foreach key $keys {
+        lassign $key where figure
+        set cells [list [expr {$where eq "" ? $figure : "$figure at $where"}]]
         foreach name $labels {
             set result [dict get $results $name $bench]
-            if {![dict exists $result figures $figure]} {
+            if {![dict exists $result figures $key]} {
                 lappend cells none
                 continue
             }
-            set cell [dict get $result figures $figure]
+            set cell [dict get $result figures $key]
             dict for {row verdict} [dict get $result verdicts] {
-                if {[lindex $verdict 0] eq "missed" && [dict exists $rows $row figure]
-                        && [dict get $rows $row figure] eq "$bench.[lindex $figure 0]"} {
+                if {![dict exists $rows $row]} {
+                    continue
+                }
+                set fields [dict get $rows $row]
+                if {[lindex $verdict 0] eq "missed" && [dict get $fields figure] eq "$bench.$figure"
+                        && [covers $fields $where] && [outside $fields $cell]} {
                     append cell ", misses $row"
                 }
             }
@@ -196,35 +319,45 @@ foreach bench $benches {
 
 # rows against their limits
 set body {}
+set unjudged {}
 set misses {}
 set failures {}
-foreach row [dict keys $rows] {
-    set values {}
-    set missed_at {}
-    foreach {name corner temp vdd} $crossings {
-        foreach bench $benches {
-            set result [dict get $results $name $bench]
-            if {![dict exists $result verdicts $row]} {
-                continue
-            }
-            lassign [dict get $result verdicts $row] verdict value unit limit rest
-            lappend values $value
-            if {$verdict eq "missed"} {
-                lappend missed_at "$name ($value $unit)"
-                lappend misses "$row missed: $rest\n  [dict get $result command]"
-            }
-        }
-    }
-    if {[llength $values] == 0} {
+dict for {row fields} $rows {
+    if {[dict get $fields bench] ni $benches} {
+        lappend unjudged [list $row [dict get $fields figure] [unjudged_reason $config_rows $row]]
         continue
     }
+    set values {}
+    set missed_at {}
+    set absent {}
+    set limit [join [concat \
+        [expr {[dict get $fields min] eq "" ? {} : [list "at least [dict get $fields min]"]}] \
+        [expr {[dict get $fields max] eq "" ? {} : [list "at most [dict get $fields max]"]}]] ", "]
+    set unit ""
+    foreach {name corner temp vdd} $crossings {
+        set result [dict get $results $name [dict get $fields bench]]
+        if {![dict exists $result verdicts $row]} {
+            lappend absent $name
+            continue
+        }
+        lassign [dict get $result verdicts $row] verdict value unit limit rest where
+        lappend values $value
+        if {$verdict eq "missed"} {
+            lappend missed_at "$name ($value $unit[expr {$where eq "" ? "" : " at $where"}])"
+            lappend misses "$row missed: $rest\n  [dict get $result command]"
+        }
+    }
+    if {[llength $absent]} {
+        lappend missed_at "not judged at [join $absent {, }]"
+    }
     set values [lsort -real $values]
-    if {[dict get $rows $row stretch]} {
+    set least [expr {[llength $values] ? [format %.4g [lindex $values 0]] : "none"}]
+    set greatest [expr {[llength $values] ? [format %.4g [lindex $values end]] : "none"}]
+    if {[dict get $fields stretch]} {
         append unit " (stretch)"
     }
-    lappend body [list $row [dict get $rows $row figure] "$limit $unit" [dict get $rows $row scope] \
-        [format %.4g [lindex $values 0]] [format %.4g [lindex $values end]] \
-        [expr {[llength $missed_at] ? [join $missed_at {, }] : "none"}]]
+    lappend body [list $row [dict get $fields figure] [string trim "$limit $unit"] [dict get $fields scope] \
+        $least $greatest [expr {[llength $missed_at] ? [join $missed_at {, }] : "none"}]]
 }
 foreach {name -} [dict get $results] {
     foreach bench $benches {
@@ -236,17 +369,23 @@ foreach {name -} [dict get $results] {
 }
 lappend text "Rows\n~~~~\n"
 lappend text "[table {18 18 12 16 9 9 18} {Row Figure Limit "Row's own scope" Least Greatest "Missed at"} $body]\n"
+lappend text "Rows not judged\n~~~~~~~~~~~~~~~\n"
+lappend text "[table {24 24 52} {Row Figure Reason} $unjudged]\n"
 
 set channel [open [file join $folder table.rst] w]
-puts $channel ".. generated by make crossings (crossings/crossings.tcl) as build/crossings/table.rst, not edited by hand\n"
+puts $channel ".. generated by make crossings (crossings/crossings.tcl) on commit $commit as build/crossings/table.rst, not edited by hand\n"
 puts -nonewline $channel [join $text \n]
 close $channel
 
 # summary
-puts "\ncrossings: [llength [dict keys $results]] crossings, [llength $benches] benches, $seconds s"
+puts "\ncrossings: [llength [dict keys $results]] crossings, [llength $benches] benches, $seconds s, commit $commit"
 puts "crossings: [llength $misses] rows missed"
 foreach miss $misses {
     puts "  $miss"
+}
+puts "crossings: [llength $unjudged] rows not judged"
+foreach item $unjudged {
+    puts "  [lindex $item 0]: [lindex $item 2]"
 }
 puts "crossings: [llength $failures] runs failed"
 foreach failure $failures {

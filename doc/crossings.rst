@@ -1,14 +1,14 @@
 Crossings
 =========
 
-The three sign-off corners pair slow devices with the low supply and -40 C, and fast devices with the high supply and 105 C, and move the resistors and capacitors with the devices (ss_cold has both high, ff_hot both low). The specification holds over 3.0 to 3.6 V and -40 to 105 C for any process, so the other combinations that these ranges allow are run as crossings. Each crossing runs the shortest bench of every block once, with tutti_core drawn and extracted and the other blocks on the schematic, and prints every figure of the bench against the rows of signoff/tutti_buffer.toml that judge it.
+The three sign-off corners pair slow devices with the low supply and -40 C, and fast devices with the high supply and 105 C, and move the resistors and capacitors with the devices (ss_cold has both high, ff_hot both low). The specification holds over 3.0 to 3.6 V and -40 to 105 C for any process, so the other combinations that these ranges allow are run as crossings. Each crossing runs the shortest bench of every block once, with tutti_core drawn and extracted and the other blocks on the schematic, and prints every figure of the bench against the rows of signoff/tutti_buffer.toml that judge it. Both output modes are run (sel_2v5 low for 1.2 V, high for 2.5 V), and the loop is also run with 100 pF on out.
 
 The crossings are run by ``make crossings`` and never by CI, which runs ``make test`` alone. Their configuration, crossings/tutti_buffer.toml, is kept outside signoff/ for the same reason. It includes signoff/tutti_buffer.toml whole, so the benches, limits and rows are those of sign-off, and adds two corners of its own for the passives.
 
 Crossings run
 -------------
 
-Every crossing is one ``signoff sim`` run of a bench with ``--corner`` and both ``--at temp`` and ``--at vdd`` given. ``--at`` moves the temperature and supply of a corner and keeps its process, resistors and capacitors, so ss at 105 C has the high passives of ss_cold and ff at -40 C the low passives of ff_hot. Giving both keys also replaces a row's own temperature or supply, so each crossing is one run of each bench, except wakeup, which keeps its rows' trim codes and runs at codes 0, 32 and 63.
+Every crossing is one ``signoff sim`` run of a bench with ``--corner`` and both ``--at temp`` and ``--at vdd`` given. ``--at`` moves the temperature and supply of a corner and keeps its process, resistors and capacitors, so ss at 105 C has the high passives of ss_cold and ff at -40 C the low passives of ff_hot. Giving both keys also replaces a row's own temperature or supply.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,36 @@ Every crossing is one ``signoff sim`` run of a bench with ``--corner`` and both 
 
 The sky130 corners of signoff/tutti_buffer.toml move resistors and capacitors together, so the two crossings of passives against transistors need corners of their own. ss_cold_rc_low is ss_cold with both passives low, and ff_hot_rc_high is ff_hot with both high. Each keeps the supply and temperature of the corner it is derived from.
 
+The other keys of a row's own ``at`` are kept, and one ``signoff sim`` run simulates the bench at every setting that its rows ask for and judges each row at its own settings. The script gives no deck parameter itself, so a row of the 2.5 V mode is judged in that mode and no other. The settings at each crossing are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Bench
+     - Settings
+     - Rows that ask for them
+   * - loop
+     - fixture defaults, sel_2v5=1, cl=100p with sel_2v5=0 and 1
+     - phase_margin_2v5 (sel_2v5), phase_margin_100p (cl and sel_2v5)
+   * - follow
+     - fixture defaults
+     - none
+   * - follow_2v5
+     - sel_2v5 high, set in its own deck
+     - none
+   * - classab
+     - fixture defaults, sel_2v5=1
+     - output_headroom_2v5
+   * - short
+     - fixture defaults, sel_2v5=1
+     - short_source_2v5, short_sink_2v5
+   * - wakeup
+     - code=0, 32 and 63, each with sel_2v5 low and high
+     - wake_up, wake_overshoot, wake_up_trimmed (code), wake_up_2v5, wake_overshoot_2v5 (code and sel_2v5)
+
+The fixture defaults are code 32, sel_2v5 low and 20 pF on out. The figures of each setting are tabled apart, under the figure's name followed by the setting (for example phase_margin_deg at cl=100p sel_2v5=1).
+
 Benches
 -------
 
@@ -72,50 +102,62 @@ Every bench is a whole-buffer bench, so each block is exercised by the shortest 
      - Time
    * - tutti_bias
      - wakeup
-     - wake_up, wake_overshoot, wake_up_trimmed
-     - 10.0 s (three codes)
+     - wake_up, wake_overshoot, wake_up_trimmed, wake_up_2v5, wake_overshoot_2v5
+     - 13.4 s (six settings)
    * - tutti_core
      - loop
-     - dc_gain, phase_margin, unity_gain_bandwidth, unity_gain_bandwidth_hot
-     - 1.2 s
+     - dc_gain, phase_margin, unity_gain_bandwidth, unity_gain_bandwidth_hot, phase_margin_2v5, phase_margin_100p
+     - 3.5 s (five settings)
    * - tutti_classab
      - follow, classab
-     - follow, follow_tt, class_ab_balance, class_ab_balance_low_supply (follow), stack_headroom, floating_pmos_current (classab)
-     - 1.0 s, 1.2 s
+     - follow, follow_tt, class_ab_balance, class_ab_balance_low_supply (follow), stack_headroom, floating_pmos_current, output_headroom_2v5 (classab)
+     - 2.9 s (two settings), 3.5 s (two settings)
    * - tutti_output
      - short
-     - short_source, short_sink
-     - 1.1 s
+     - short_source, short_sink, short_source_2v5, short_sink_2v5
+     - 2.8 s (two settings)
    * - tutti_comp
      - loop
      - as tutti_core
-     - 1.2 s
+     - 3.5 s
+   * - tutti_fb
+     - follow_2v5
+     - output_2v5
+     - 2.6 s
 
-The bias generator is also exercised by powerdown (4.3 s), whose one row is given at ff_hot only, so wakeup stands for it. The class-AB control has its rows in two operating-point benches of about a second each, and both are run. psrr, supply, ramp, release, powerdown and the trim search are not run at the crossings. The 30-sample trim search would take most of the run time and its rows are given at 27 C.
+At tt, follow also runs at 2.9 V for class_ab_balance_low_supply and loop at 105 C for unity_gain_bandwidth_hot. The crossings replace both with their own supply and temperature, so follow is one setting and loop four at each crossing.
+
+The bias generator is also exercised by powerdown, whose rows (powerdown_current and powerdown_current_2v5) are given at ff_hot only, so wakeup stands for it. The class-AB control has its rows in two operating-point benches, and both are run. psrr, supply, ramp, release, powerdown, trim_sweep, model, operating_point and the trim searches in both modes are not run at the crossings. The 30-sample trim searches would take most of the run time and their rows are given at 27 C. The mode bench, which toggles sel_2v5 while running, is not built yet, so mode_settle and mode_overshoot cannot be judged. The table of rows not judged lists every row that the crossings leave out, with its reason.
 
 Use
 ---
 
-``make crossings`` empties build/crossings/ and runs every bench at every crossing, one run at a time, in about 180 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, every missed row with its command and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
+``make crossings`` needs ``make model`` to have been run once, because every simulation loads build/model/tutti_buffer.osdi and the target builds the layout only. It empties build/crossings/ and runs every bench at every crossing, one bench at a time, in about 240 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, the commit, every missed row with its command, every row not judged with its reason and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
 
-A run that ends without a figure, prints a figure that is not a number, crashes, or exits with an error while no row is missed counts as failed, and ``make crossings`` then exits non-zero. ``signoff sim`` exits with status 1 for a missed row as well, so the script tells the two apart by the row lines it prints. A missed row is printed as ``row NAME, missed`` in the run's output and again in the summary, and the table marks the figure, but it is not a failed run. ``make crossings`` exits 0 when rows are missed and every run printed its figures.
+A run that ends without a figure, prints a figure that is not a number, crashes, or exits with an error while no row is missed counts as failed, and ``make crossings`` then exits non-zero. A run also fails when a row of its bench is not judged, or is judged at fewer settings than its ``at`` asks for. ``signoff sim`` exits with status 1 for a missed row as well, so the script tells the two apart by the row lines it prints. A missed row is printed as ``row NAME, missed`` in the run's output and again in the summary, and the table marks each figure of the row's own settings that lies outside its limits, but it is not a failed run. ``make crossings`` exits 0 when rows are missed and every run printed its figures.
 
-The target also writes the tables of the next section to build/crossings/table.rst. doc/crossings_table.rst is a copy of that file and is generated. It is refreshed after a change to a cell by copying the file again once ``make crossings`` has run.
+The target also writes the tables of the next section to build/crossings/table.rst, with the commit it ran on in its first line. doc/crossings_table.rst is a copy of that file and is generated. It is refreshed after a change to a cell by copying the file again once ``make crossings`` has run on a clean checkout.
 
 Results
 -------
 
-Every figure below is from ``make crossings``, with tutti_core extracted and the other four blocks on the schematic. No row is missed at any crossing and every run printed its figures. The nearest figures to their limits are these:
+Every figure below is from ``make crossings`` on commit 771ef91, with tutti_core extracted and the other five blocks on the schematic, unless a line gives its own command. No row is missed at any crossing, every row of the six benches is judged at every crossing, and every run printed its figures. The run took 235 s. The nearest figures to their limits are these:
 
-* class_ab_balance, top minus bottom is 19.83 nA at ss_rc_low_m40c_3v0 against 20 nA. At the same crossing with the supply at 2.9 V (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold_rc_low --at temp=-40 --at vdd=2.9``) it is 19.98 nA. At ss_cold itself it is 9.73 nA (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold --at temp=-40 --at vdd=3.0``), so the low resistors move it by about 10 nA at the slow corner.
-* unity_gain_bandwidth (stretch), the bandwidth is 3.26 MHz at ff_rc_high_105c_3v6 and 3.27 MHz at ss_105c_3v0 and ss_105c_3v6 against 3 MHz. High capacitors at 105 C set it, whatever the process.
-* phase_margin, the least is 70.7 deg at ff_105c_3v0 against 55 deg.
-* wake_overshoot, out rises 13.1 mV above its final value at code 63 at ff_m40c_3v6 and 13.0 mV at ss_rc_low_m40c_3v0 against 50 mV. The other codes and crossings stay within 0.9 mV.
-* short_sink, the least is 7.59 mA at tt_m40c_3v0 against 4 mA, and short_source 8.71 mA at ff_rc_high_105c_3v6.
+* class_ab_balance, top minus bottom is 19.93 nA at ss_rc_low_m40c_3v0 against 20 nA. At the same crossing with the supply at 2.9 V (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold_rc_low --at temp=-40 --at vdd=2.9``) it is 20.08 nA, over the limit, but no row judges that combination, which lies below the supply range. At ss_cold itself it is 9.81 nA (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold --at temp=-40 --at vdd=3.0``), so the low resistors move it by about 10 nA at the slow corner.
+* unity_gain_bandwidth (stretch), the bandwidth is 3.35 MHz at ff_rc_high_105c_3v6 and 3.36 MHz at ss_105c_3v0 and ss_105c_3v6 against 3 MHz. High capacitors at 105 C set it, whatever the process.
+* phase_margin_100p, the least is 51.8 deg at ff_105c_3v0 in the 1.2 V mode against 45 deg, then 55.0 deg at tt_105c_3v6 and 55.2 deg at ff_m40c_3v6. In the 2.5 V mode with 100 pF the least is 76.5 deg, at ff_105c_3v0.
+* phase_margin, the least is 76.0 deg at ff_105c_3v0 against 55 deg, and phase_margin_2v5 82.0 deg at the same crossing.
+* wake_overshoot, out rises 11.3 mV above its final value at code 63 at ss_rc_low_m40c_3v0 and 11.1 mV at ff_m40c_3v6 against 50 mV. The other codes and crossings stay within 5.9 mV. In the 2.5 V mode (wake_overshoot_2v5) the most is 1.12 mV, at code 63 at ff_105c_3v0.
+* wake_up_trimmed, the longest is 1.76 us at code 63 at ss_105c_3v6 against 2.5 us. wake_up_2v5 is at most 2.55 us (code 0 at ss_105c_3v0) against 20 us. The 2.5 us of wake_up_trimmed judges the 1.2 V mode alone.
+* output_2v5, out minus 2.5 V is -2.55 mV at ff_105c_3v0 and -1.72 mV at ss_rc_low_m40c_3v0 against 5 mV.
+* output_headroom_2v5, the output PMOS keeps 0.331 V at ss_105c_3v0 against 0.1 V, and 0.383 V to 0.389 V at the crossings at 3.0 V and -40 C.
+* short_sink, the least is 7.61 mA at tt_m40c_3v0 against 4 mA, and short_sink_2v5 7.53 mA at the same crossing. short_source and short_source_2v5 are the same at every crossing, 8.71 mA at ff_rc_high_105c_3v6 at the least and 11.31 mA at ff_105c_3v0 at the most, against 4 and 16 mA.
 
-The rows follow_tt, class_ab_balance_low_supply and unity_gain_bandwidth_hot name one corner in signoff/tutti_buffer.toml. ``signoff sim`` judges every row of a bench at whatever corner it runs, so they are shown at every crossing, and none is missed.
+The unity-gain bandwidth rows judge the 1.2 V mode alone. In the 2.5 V mode the bandwidth is 1.60 MHz (ss_105c_3v0) to 2.63 MHz (ff_m40c_3v6) with 20 pF.
 
-The design review's test of the turnaround's headroom at a low supply (R11) is the run ``signoff sim signoff/tutti_buffer.toml follow --corner ss_cold --at vdd=2.9``. It prints top_minus_bottom_na = 9.90 nA, within 20 nA, and error_mv = -0.572 mV, with tutti_core extracted.
+The rows follow_tt, class_ab_balance_low_supply, unity_gain_bandwidth_hot and output_headroom_2v5 name one corner in signoff/tutti_buffer.toml. ``signoff sim`` judges every row of a bench at whatever corner it runs, so they are shown at every crossing, and none is missed.
+
+The design review's test of the turnaround's headroom at a low supply (R11) is the run ``signoff sim signoff/tutti_buffer.toml follow --corner ss_cold --at vdd=2.9``. It prints top_minus_bottom_na = 9.98 nA, within 20 nA, and error_mv = -0.579 mV, with tutti_core extracted.
 
 Figures
 -------

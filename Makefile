@@ -67,7 +67,7 @@ test: layout model tcltest
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-crossings: layout
+crossings: layout model
 	tclsh crossings/crossings.tcl
 
 clean:

@@ -132,7 +132,7 @@ The bias generator is also exercised by powerdown, whose rows (powerdown_current
 Use
 ---
 
-``make crossings`` needs ``make model`` to have been run once, because every simulation loads build/model/tutti_buffer.osdi and the target builds the layout only. It empties build/crossings/ and runs every bench at every crossing, one bench at a time, in about 240 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, the commit, every missed row with its command, every row not judged with its reason and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
+``make crossings`` builds the layout and the model first, because every simulation loads build/model/tutti_buffer.osdi. It empties build/crossings/ and runs every bench at every crossing, one bench at a time, in about 240 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, the commit, every missed row with its command, every row not judged with its reason and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
 
 A run that ends without a figure, prints a figure that is not a number, crashes, or exits with an error while no row is missed counts as failed, and ``make crossings`` then exits non-zero. A run also fails when a row of its bench is not judged, or is judged at fewer settings than its ``at`` asks for. ``signoff sim`` exits with status 1 for a missed row as well, so the script tells the two apart by the row lines it prints. A missed row is printed as ``row NAME, missed`` in the run's output and again in the summary, and the table marks each figure of the row's own settings that lies outside its limits, but it is not a failed run. ``make crossings`` exits 0 when rows are missed and every run printed its figures.
 

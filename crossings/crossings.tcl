@@ -19,7 +19,7 @@ set crossings {
 }
 
 # the shortest bench of each block
-set benches {loop follow follow_2v5 classab short wakeup}
+set benches {loop follow follow_2v5 classab short wakeup mode}
 
 # rows and benches of the configuration and everything it includes
 proc read_config {path} {

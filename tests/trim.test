@@ -304,4 +304,69 @@ test trim-7.14 {deck over temperature for code 33} -body {
         eq [string trimright [results::contents [file join $cases temperature_deck_code33.sp]] \n]}
 } -result 1
 
+# 2.5 V mode
+
+test trim-8.1 {deck for one code in the 2.5 V mode, error from vref x 25/12} -body {
+    expr {[trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project 2v5]
+        eq [string trimright [results::contents [file join $cases deck_2v5_code7.sp]] \n]}
+} -result 1
+
+test trim-8.2 {the 1.2 V mode named gives the deck without a mode} -body {
+    expr {[trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project 1v2]
+        eq [trim::bench::deck 7 /sample/header.spice /sample/cells.spice /project]}
+} -result 1
+
+test trim-8.3 {error read from a 2.5 V log, which holds no offset} -body {
+    set log [file join $cases ngspice_2v5_log.txt]
+    list [results::figure $log error_mv] [catch {results::figure $log offset_mv} message] $message
+} -result {-5.85877788 1 {the result holds no offset_mv}}
+
+test trim-8.4 {falling 1.4 mV a step at out from -5.86 mV at code 32, best code 28} -body {
+    summary [trimmed out_2v5]
+} -result {code 28 after -0.6000 before -5.8600 code0 38.8800 code31 -4.8300 code63 -49.2600 visits ok}
+
+test trim-8.5 {1.95 mV across the msb at out, zero in the gap, code 31 within 1.25 mV} -body {
+    list [summary [trimmed out_2v5_msb_wide]] [spans [trimmed out_2v5_msb_wide]]
+} -result {{code 31 after 0.9500 before -1.0000 code0 44.3500 code31 0.9500 code63 -44.4000 visits ok} {reach_down 45.3500 reach_up 43.4000 msb_step 1.9500 step 1.4087}}
+
+test trim-8.6 {codes 31 and 32 tie at 0.975 mV across the msb, code 32 is kept} -body {
+    summary [trimmed out_2v5_msb_tie]
+} -result {code 32 after -0.9750 before -0.9750 code0 44.3750 code31 0.9750 code63 -44.3750 visits ok}
+
+test trim-8.7 {report lines in the 2.5 V mode} -body {
+    trim::report [trimmed out_2v5] {} error
+} -result {error_before_mv = -5.860000
+error_after_mv = -0.600000
+code = 28
+error_code0_mv = 38.880000
+error_code31_mv = -4.830000
+error_code32_mv = -5.860000
+error_code63_mv = -49.260000
+reach_down_mv = 44.740000
+reach_up_mv = 43.400000
+msb_step_mv = 1.030000
+step_mv = 1.399048}
+
+test trim-8.8 {only the 1.2 V mode runs over temperature} -body {
+    list [trim::bench::mode 1v2 temperature] [trim::bench::mode 2v5 temperature]
+} -result {1 0}
+
+proc bench {args} {
+    set script [file join [file dirname $::here] trim trim_bench.tcl]
+    try {
+        exec [info nameofexecutable] $script {*}$args
+    } trap CHILDSTATUS {message options} {
+        return [list [lindex [dict get $options -errorcode] 2] $message]
+    }
+    return [list 0 ""]
+}
+
+test trim-8.9 {an unknown mode stops the bench} -body {
+    bench 3v3
+} -result {1 {trim: no trim mode "3v3", the modes are 1v2, 2v5}}
+
+test trim-8.10 {two modes stop the bench} -body {
+    bench 2v5 1v2
+} -result {1 {trim: one mode at most, not "2v5 1v2"}}
+
 cleanupTests

@@ -4,6 +4,7 @@ namespace eval trim {
     variable lowest 0
     variable highest 63
     variable centre 32
+    # taken at out in either mode, so 0.5 uV at the input in the 2.5 V mode
     variable tolerance_mv 0.001
     variable extremes {-40 105}
 }
@@ -189,14 +190,15 @@ proc trim::temperature {points} {
     return $figures
 }
 
-proc trim::report {result {points {}}} {
+# quantity names the figures of the search, offset from vref or error from the mode's level
+proc trim::report {result {points {}} {quantity offset}} {
     variable extremes
     set result [dict merge $result [reach $result]]
-    set names {
-        offset_before_mv before offset_after_mv after code code
-        offset_code0_mv code0 offset_code31_mv code31 offset_code32_mv code32 offset_code63_mv code63
-        reach_down_mv reach_down reach_up_mv reach_up msb_step_mv msb_step step_mv step
-    }
+    set names [list \
+        ${quantity}_before_mv before ${quantity}_after_mv after code code \
+        ${quantity}_code0_mv code0 ${quantity}_code31_mv code31 \
+        ${quantity}_code32_mv code32 ${quantity}_code63_mv code63 \
+        reach_down_mv reach_down reach_up_mv reach_up msb_step_mv msb_step step_mv step]
     if {[dict size $points] > 0} {
         set result [dict merge $result [temperature $points]]
         foreach temp $extremes {

@@ -6,25 +6,41 @@ namespace eval trim::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
     variable roles {code0 0 code63 63}
+
+    # output modes
+    variable modes {
+        1v2 {quantity offset title "" params {} target {v(vref)} temperature 1}
+        2v5 {quantity error title ", 2.5 V mode" params {sel_2v5 1} target {v(vref) * 25 / 12} temperature 0}
+    }
 }
 
-proc trim::bench::deck {code header netlist root} {
-    set lines [list "* trim point, code $code" {*}[results::follower $header $netlist $root [list code $code]]]
+proc trim::bench::mode {mode key} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "no trim mode \"$mode\", the modes are [join [dict keys $modes] {, }]"
+    }
+    dict get $modes $mode $key
+}
+
+proc trim::bench::deck {code header netlist root {mode 1v2}} {
+    set params [list code $code {*}[mode $mode params]]
+    set name [mode $mode quantity]_mv
+    set lines [list "* trim point, code $code[mode $mode title]" {*}[results::follower $header $netlist $root $params]]
     lappend lines \
         ".control" \
         "op" \
-        "let offset_mv = (v(out) - v(vref)) * 1000" \
-        "print offset_mv" \
+        "let $name = (v(out) - [mode $mode target]) * 1000" \
+        "print $name" \
         ".endc" \
         ".end"
     join $lines \n
 }
 
-proc trim::bench::measure {root header netlist folder code} {
+proc trim::bench::measure {mode root header netlist folder code} {
     variable count
     set name [format point%02d_code%d [incr count] $code]
-    set log [results::simulate $folder $name [deck $code $header $netlist $root]]
-    if {[catch {results::figure $log offset_mv} offset]} {
+    set log [results::simulate $folder $name [deck $code $header $netlist $root $mode]]
+    if {[catch {results::figure $log [mode $mode quantity]_mv} offset]} {
         error "code $code: $offset, see $log"
     }
     warn_transient $log "code $code"
@@ -106,8 +122,11 @@ proc trim::bench::over_temperature {root header netlist folder reference code} {
     return $points
 }
 
-proc trim::bench::main {} {
+proc trim::bench::main {{mode 1v2}} {
     variable root
+
+    # mode known before any run
+    mode $mode quantity
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -119,11 +138,14 @@ proc trim::bench::main {} {
     }
     set files [list $root [file normalize $::env(SIGNOFF_HEADER)] \
         [file normalize $::env(SIGNOFF_NETLIST)] [file normalize $::env(SIGNOFF_DIR)]]
-    set result [trim::search [list [namespace current]::measure {*}$files]]
+    set result [trim::search [list [namespace current]::measure $mode {*}$files]]
 
-    set points [over_temperature {*}$files $reference [dict get $result code]]
-    trim::kept $result $points $reference
-    puts [trim::report $result $points]
+    set points [dict create]
+    if {[mode $mode temperature]} {
+        set points [over_temperature {*}$files $reference [dict get $result code]]
+        trim::kept $result $points $reference
+    }
+    puts [trim::report $result $points [mode $mode quantity]]
 }
 
 proc trim::bench::sample {} {
@@ -138,7 +160,12 @@ proc trim::bench::sample {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {trim::bench::main} message]} {
+    if {[catch {
+        if {[llength $argv] > 1} {
+            error "one mode at most, not \"$argv\""
+        }
+        trim::bench::main {*}$argv
+    } message]} {
         set sample [trim::bench::sample]
         puts stderr "trim[expr {$sample eq "" ? "" : " ($sample)"}]: [string map {\n " "} $message]"
         exit 1

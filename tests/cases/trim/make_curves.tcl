@@ -24,3 +24,6 @@ write tie_equidistant {expr {$c >= 32 ? 0.75 - 1.0 * ($c - 32) : 0.25 - 0.5 * ($
 write short_upper {expr {$c >= 32 ? 0.3 - 0.48 * ($c - 32) : 0.5 - 0.52 * ($c - 31)}}
 write out_of_range {expr {20.0 - 0.5 * ($c - 32)}}
 write flat {expr {1.0}}
+write out_2v5 {expr {$c >= 32 ? -5.86 - 1.4 * ($c - 32) : -4.83 - 1.41 * ($c - 31)}}
+write out_2v5_msb_wide {expr {$c >= 32 ? -1.0 - 1.4 * ($c - 32) : 0.95 - 1.4 * ($c - 31)}}
+write out_2v5_msb_tie {expr {$c >= 32 ? -0.975 - 1.4 * ($c - 32) : 0.975 - 1.4 * ($c - 31)}}

@@ -480,7 +480,9 @@ A designer deck without ``set ngbehavior=hsa`` gave 1.53 uA in the floating PMOS
 Trim reference in the 2.5 V mode
 --------------------------------
 
-The trim replica's gates sat on out and on a tap 70.6 mV below it. With out at 2.5 V the replica's common source would have to sit near 3.5 V, above avdd at ss_cold, so the replica could not run in the 2.5 V mode. The trim reference divider moved into tutti_fb with the feedback divider, and NMOS switches give the replica out and the trim tap in the 1.2 V mode and the feedback nodes at 1.1 and 1.0 V, one unit or vref/12 apart, in the 2.5 V mode. The trim divider is opened at its foot in the 2.5 V mode, where it would draw 43 uA, and the 20 um switch at the foot takes 1.75 mV of the 1.2 V, 0.15% (ss_cold, a designer copy of the follow bench). The 1.2 V mode keeps its 70.6 mV. The replica's gates are kept off the tap, because their capacitance there would add to the pole that the next entry describes.
+The trim replica's gates sat on out and on a tap 70.6 mV below it. With out at 2.5 V the replica's common source would have to sit near 3.5 V, above avdd at ss_cold, so the replica could not run in the 2.5 V mode. The trim reference divider moved into tutti_fb with the feedback divider, and NMOS switches give the replica its gates in each mode. The 1.2 V mode's divider is opened at its foot in the 2.5 V mode, where it would draw 43 uA, and its 20 um foot switch takes 1.75 mV of the 1.2 V, 0.15% (ss_cold, a designer copy of the follow bench).
+
+The first cut took the replica's gates from the feedback divider in the 2.5 V mode, at 1.1 and 1.0 V, one unit or vref/12 apart. The wider drive compresses the replica's difference current less as it warms. The trim search in that mode found codes within 0.71 mV at out on 30 samples, but the step at out was 1.38 to 1.47 mV and its coefficient +322 ppm/K at tt (265 to 356 ppm/K over the samples), against -42 ppm/K in the 1.2 V mode (``signoff sim signoff/tutti_buffer.toml trim_sweep --corner tt --at sel_2v5=1 --samples 30``). No two nodes of the 25-unit feedback divider differ by vref/17 in both modes. The 2.5 V mode now has a divider of its own on out, a half unit over 35 units of 13.6 kOhm that draws 5 uA at 2.5 V and is opened at its foot in the 1.2 V mode. One unit near 1.2 V gives out x 2/71, 70.4 mV, 0.24% under the 1.2 V mode's vref/17, and the replica's gates sit at 1.197 and 1.127 V, where they sit in the 1.2 V mode. trim_sweep with sel_2v5 high now gives a step of 1.105 mV at out at tt and coefficients of -44, -4 and -72 ppm/K at tt, ss_cold and ff_hot, within 3 ppm/K of the 1.2 V mode's (``signoff sim signoff/tutti_buffer.toml trim_sweep --corner CORNER --at sel_2v5=0,1``). trim_2v5 on 30 samples at tt then gives -0.56 to 0.52 mV at out after trim. The row trim_step_tc now holds both modes.
 
 Pole at the feedback tap
 ------------------------

@@ -1,24 +1,27 @@
 # tutti-buffer
 
-tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, built on the 5 V g5v0d10v5 devices. It is a unity-gain follower that carries the 1.2 V bandgap reference to the converter comparators and to a 10 kOhm, 20 pF test pin. A 6-bit offset-binary current trim brings its offset within 0.5 mV, its output current is limited in a short, and a power-down input turns every branch off and holds the output low. It runs from 3.0 to 3.6 V and from -40 to 105 C.
+tutti-buffer is a power-gated class-AB reference buffer for a PMIC on SKY130, built on the 5 V g5v0d10v5 devices. It carries the 1.2 V bandgap reference to the converter comparators and to a 10 kOhm, 20 pF test pin, as a unity-gain follower or, with sel_2v5 high, at 2.5 V (vref x 25/12). A 6-bit offset-binary current trim brings its offset within 0.5 mV, its output current is limited in a short, and a power-down input turns every branch off and holds the output low. It runs from 3.0 to 3.6 V and from -40 to 105 C. Every row of the specification, the later release's drift row and 2.5 V option included, is built.
 
 ```
                  avdd
   ibias ──► bias ──── pb, nb, pt ──────────┬────────────────┐
   pd ─────►  │  pdb                        │                │
-  out ────►  │  (trim reference)           │                │
-             ▼                             ▼                ▼
-  vref ──► core ────── gn ─────────► classab ── gp, gn ──► output ──┬──► out
-  trim[5:0]─┘ ▲ inm                        ▲ gn                     │
-              │                            └──── comp (Rz, Cc) ◄────┤
-              └─────────────────────────────────────────────────────┘
+             │ ◄── rhi, rlo ──┐            │                │
+             ▼                │            ▼                ▼
+  vref ──► core ────── gn ────┼────► classab ── gp, gn ──► output ──┬──► out
+  trim[5:0]─┘ ▲ inm           │            ▲ gn                     │
+              │               │            └──── comp (Rz, Cc) ◄────┤
+              └──────────── fb (divider, selector) ◄────────────────┘
+                                ▲ sel_2v5
 ```
 
 The full characteristics, the trim routine, the power-down behaviour and the model are in the datasheet (doc/datasheet.rst). The buffer holds no logic of its own, since pd and the trim code come from the PMIC's registers, so there is no logic bench, logic flow or logic fault.
 
 The first stage is a PMOS source-coupled pair with its wells on the common source, an NMOS mirror load and 63 steered trim units plus one fixed unit. The second stage is a push-pull common-source pair driven through a floating class-AB control (Monticelli) whose two diode stacks set the quiescent current. Each output device has a sense resistor in its source and a clamp whose gate sits on a diode biased at 1 uA and stacked on the resistor, so in a short the clamp takes the whole gate pull and sets the current limit. A Miller capacitor with a res_high_po nulling resistor compensates the loop.
 
-Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up. The trim units' current comes from a replica of the input pair that a res_high_po divider unbalances by a fixed fraction of out, so the trim step tracks the pair's transconductance and holds over temperature. A kick pulls the trim line to its level at wake-up.
+The feedback block (tutti_fb) holds a divider of 25 matched res_high_po units, 13 above its tap and 12 below, that stays on out in both modes, and NMOS switches that tie inm to out (sel_2v5 low) or to the tap (high). The switches carry only gate current, so none of them enters the ratio. A 0.5 pF capacitor across the upper 13 units cancels the pole of the tap's 62 kOhm with the input gate.
+
+Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up. The trim units' current comes from a replica of the input pair that a res_high_po divider unbalances by a fixed fraction of the reference (70.6 mV from out in the 1.2 V mode, one feedback unit of 100 mV in the 2.5 V mode), so the trim step tracks the pair's transconductance and holds over temperature. A kick pulls the trim line to its level at wake-up.
 
 ## Results
 
@@ -122,10 +125,11 @@ The project needs these tools, which the machine image provides:
 | avdd | supply | 3.0 to 3.6 V | analog supply |
 | avss | ground | 0 V | analog ground and substrate |
 | vref | input | 1.2 V | bandgap reference |
-| out | output | 1.2 V | buffered reference, 10 kOhm and 20 pF load |
+| out | output | 1.2 V or 2.5 V | buffered reference, 10 kOhm and 20 pF load, stable up to 100 pF |
 | ibias | input | about 1.1 V | 5 uA sunk from the bias generator's own branch |
 | pd | input | avdd CMOS | power-down, active high |
 | trim0 to trim5 | input | avdd CMOS | offset trim, offset binary, trim5 is the MSB, code 32 applies no correction |
+| sel_2v5 | input | avdd CMOS | output level, low 1.2 V (unity gain), high 2.5 V (vref x 25/12) |
 
 The trim step is about 0.53 mV at 27 C (0.512 to 0.543 mV over the 30 samples, core extracted, in the same run) and moves by less than 70 ppm/K from -40 to 105 C. A set bit steers its units to the output side of the mirror load, which lowers the output, so the offset falls as the code rises.
 
@@ -133,7 +137,7 @@ The trim step is about 0.53 mV at 27 C (0.512 to 0.543 mV over the 30 samples, c
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp), and the levels above (tutti_amp, tutti_buffer) |
+| cells/ | one hand-written ngspice subcircuit for each block (tutti_bias, tutti_core, tutti_classab, tutti_output, tutti_comp, tutti_fb), and the levels above (tutti_amp, tutti_buffer) |
 | benches/ | plain ngspice decks, one for each bench, fixture.sp with the common surroundings, the command bench that counts the fallbacks of the operating point (operating_point.tcl), and what the command benches share (results.tcl): the follower deck, the ngspice run and the reading of its results |
 | trim/ | the trim routine (trim.tcl) and the command bench that runs it on each mismatch sample (trim_bench.tcl) |
 | model/ | the Verilog-A model, its subcircuit wrapper, the fit (fit.tcl) and the model bench (model_bench.tcl) |

@@ -5,6 +5,13 @@ namespace eval model {
     variable vref 1.2
     variable pi 3.141592653589793
 
+    # feedback in the 2.5 V mode, 12 of the divider's 25 units
+    variable beta_2v5 [expr {12.0 / 25}]
+
+    # the trim correction at out is near 45 mV at codes 0 and 63 in the 2.5 V mode, where the
+    # wake-up band of 1 mV is 2.2% of it, so the trim lag there is fitted at 2% and not at 5%
+    variable near_2v5 0.02
+
     # library cells come from the netlist that signoff gives, the rest from the project
     variable library {tutti_bias tutti_core tutti_classab tutti_output tutti_comp tutti_fb}
 }
@@ -86,8 +93,55 @@ proc model::simulate {folder name text figures} {
 
 # fits
 
-# two poles that give the measured gain, unity-gain frequency and phase margin
-proc model::poles {gain_db ugb_hz margin_deg} {
+# the loop curve that the loop bench writes, frequency, gain in dB and phase in degrees
+proc model::curve {path} {
+    if {![file isfile $path]} {
+        error "the loop curve $path is missing"
+    }
+    set rows {}
+    set previous 0
+    foreach line [split [string trim [results::contents $path]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "garbled loop curve line \"[string trim $line]\""
+        }
+        foreach field $fields {
+            if {![results::finite $field]} {
+                error "the loop curve holds \"$field\" in \"[string trim $line]\""
+            }
+        }
+        lassign $fields frequency gain_db - phase_deg
+        if {$frequency <= $previous} {
+            error "the loop curve's frequency does not rise at $frequency Hz"
+        }
+        set previous $frequency
+        lappend rows [list $frequency $gain_db $phase_deg]
+    }
+    return $rows
+}
+
+# gain in dB and phase in degrees of a dominant pole with pole2 and a zero
+proc model::response {gain pole1 pole2 zero frequency} {
+    variable pi
+    set square [expr {(1 + pow($frequency / $zero, 2)) / (1 + pow($frequency / $pole1, 2)) / (1 + pow($frequency / $pole2, 2))}]
+    list [expr {20 * log10($gain) + 10 * log10($square)}] \
+        [expr {(atan($frequency / $zero) - atan($frequency / $pole1) - atan($frequency / $pole2)) * 180 / $pi}]
+}
+
+# the dominant pole that puts the crossover at ugb_hz
+proc model::dominant {gain ugb_hz pole2 zero} {
+    set square [expr {$gain * $gain * (1 + pow($ugb_hz / $zero, 2)) / (1 + pow($ugb_hz / $pole2, 2)) - 1}]
+    if {$square <= 0} {
+        return ""
+    }
+    expr {$ugb_hz / sqrt($square)}
+}
+
+# the loop as a dominant pole, pole2 and a zero, at the dc gain and crossover that the bench prints
+# pole2 and the zero follow the curve from a quarter to twice the crossover, the band that sets
+# the settling, and they are looked for up to the curve's last frequency, where either stays
+# when the curve shows none
+proc model::loop {gain_db ugb_hz margin_deg curve {beta 1}} {
     variable pi
     foreach value [list $gain_db $ugb_hz $margin_deg] {
         if {![results::finite $value]} {
@@ -95,53 +149,129 @@ proc model::poles {gain_db ugb_hz margin_deg} {
         }
     }
     set gain [expr {pow(10, $gain_db / 20.0)}]
-    if {$gain <= 10 || $ugb_hz <= 0 || $margin_deg <= 0 || $margin_deg >= 90} {
-        error "no two-pole loop has $gain_db dB, $ugb_hz Hz and $margin_deg deg"
+    if {$gain <= 10 || $ugb_hz <= 0} {
+        error "no dominant-pole loop has $gain_db dB and $ugb_hz Hz"
     }
-    set lag [expr {(180 - $margin_deg) * $pi / 180}]
-    set pole1 [expr {$ugb_hz / $gain}]
-    for {set i 0} {$i < 50} {incr i} {
-        set rest [expr {$lag - atan($ugb_hz / $pole1)}]
-        if {$rest <= 0} {
-            error "no two-pole loop has $gain_db dB, $ugb_hz Hz and $margin_deg deg"
+
+    # the band around the crossover
+    set band {}
+    foreach row $curve {
+        if {[lindex $row 0] >= $ugb_hz / 4 && [lindex $row 0] <= 2 * $ugb_hz} {
+            lappend band $row
         }
-        set pole2 [expr {$ugb_hz / tan($rest)}]
-        set square [expr {$gain * $gain / (1 + pow($ugb_hz / $pole2, 2)) - 1}]
-        if {$square <= 0} {
-            error "no two-pole loop has $gain_db dB, $ugb_hz Hz and $margin_deg deg"
-        }
-        set pole1 [expr {$ugb_hz / sqrt($square)}]
     }
-    dict create gain $gain pole1 $pole1 pole2 $pole2
+    if {[llength $band] < 8} {
+        error "the loop curve holds [llength $band] points from [expr {$ugb_hz / 4}] to [expr {2 * $ugb_hz}] Hz"
+    }
+    set low [expr {log($ugb_hz / 4)}]
+    set high [expr {log([lindex $curve end 0])}]
+
+    # coarse grid, then finer ones around the best point
+    set best ""
+    set from2 $low
+    set fromz $low
+    set span [expr {$high - $low}]
+    for {set level 0} {$level < 12} {incr level} {
+        set pitch [expr {$span / 16}]
+        for {set i 0} {$i <= 16} {incr i} {
+            set pole2 [expr {exp(min(max($from2 + $i * $pitch, $low), $high))}]
+            for {set j 0} {$j <= 16} {incr j} {
+                set zero [expr {exp(min(max($fromz + $j * $pitch, $low), $high))}]
+                set pole1 [dominant $gain $ugb_hz $pole2 $zero]
+                if {$pole1 eq ""} {
+                    continue
+                }
+                set cost 0
+                foreach row $band {
+                    lassign $row frequency gain_measured phase_measured
+                    lassign [response $gain $pole1 $pole2 $zero $frequency] gain_model phase_model
+                    set cost [expr {$cost + pow(($gain_model - $gain_measured) * log(10) / 20, 2) \
+                        + pow(($phase_model - $phase_measured) * $pi / 180, 2)}]
+                }
+                if {$best eq "" || $cost < [lindex $best 0]} {
+                    set best [list $cost $pole1 $pole2 $zero]
+                }
+            }
+        }
+        if {$best eq ""} {
+            error "no dominant-pole loop has $gain_db dB and $ugb_hz Hz"
+        }
+        set span [expr {4 * $pitch}]
+        set from2 [expr {log([lindex $best 2]) - $span / 2}]
+        set fromz [expr {log([lindex $best 3]) - $span / 2}]
+    }
+    lassign $best - pole1 pole2 zero
+
+    # the fitted loop must keep the bench's phase margin
+    set margin [expr {180 + [lindex [response $gain $pole1 $pole2 $zero $ugb_hz] 1]}]
+    if {abs($margin - $margin_deg) > 2} {
+        error "pole2 and a zero give [format %.2f $margin] deg of phase margin where the loop bench gives $margin_deg deg"
+    }
+
+    # the amplifier's gain, without beta
+    dict create gain [expr {$gain / $beta}] pole1 $pole1 pole2 $pole2 zero $zero
 }
 
-# offset at code 32 and the step, from the follower's error at codes 0, 32 and 63
-# the model's offset is ahead of its finite gain, so it is moved by vref / gain
-proc model::trim {error0_mv error32_mv error63_mv gain} {
+# offset at code 32 and the step, from the output error at codes 0, 32 and 63
+# the model's offset is ahead of its finite gain and beta, out = gain (vref + offset) / (1 + gain beta),
+# so it is moved by vref / (beta gain), and the step at out is the step at the input over beta
+proc model::trim {error0_mv error32_mv error63_mv gain {beta 1}} {
     variable vref
     set error32 [expr {$error32_mv / 1000.0}]
     dict create \
-        offset32 [expr {($error32 * (1 + $gain) + $vref) / $gain}] \
-        step [expr {($error0_mv - $error63_mv) / 63000.0}]
+        offset32 [expr {($error32 * (1 + $gain * $beta) + $vref / $beta) / $gain}] \
+        step [expr {$beta * ($error0_mv - $error63_mv) / 63000.0}]
+}
+
+# the bias_wake deck with the release to the trim unit's current within a fraction of its final
+# value, printed as trim_near_us by lines put in ahead of its .endc
+proc model::trim_near {text fraction} {
+    set end [string last "\n.endc" $text]
+    if {$end < 0} {
+        error "the bias_wake deck has no .endc"
+    }
+    set lines [join [list \
+        "let unit_near = abs(i(vunit_drain) - unit_final) - $fraction*abs(unit_final)" \
+        "meas tran trim_near_s when unit_near=0 cross=last" \
+        "let trim_near_us = (trim_near_s - release_s)*1e6" \
+        "print trim_near_us"] \n]
+    string replace $text $end $end "\n$lines\n"
+}
+
+# the parameters that differ between the modes, from that mode's own benches, named with its suffix
+# the trim lag reaches 95% at trim_ready, so a point taken at another fraction is moved along it
+proc model::mode {figures suffix beta trim_figure fraction} {
+    set loop [dict get $figures loop$suffix]
+    set fitted [loop [dict get $loop dc_gain_db] [expr {[dict get $loop ugb_mhz] * 1e6}] \
+        [dict get $loop phase_margin_deg] [dict get $loop curve] $beta]
+    set fitted [dict merge $fitted [trim [dict get $figures code0$suffix error_mv] \
+        [dict get $figures code32$suffix error_mv] [dict get $figures code63$suffix error_mv] \
+        [dict get $fitted gain] $beta]]
+    dict set fitted slew_rate [expr {[dict get $figures step$suffix slew_v_us] * 1e6}]
+    dict set fitted trim_ready \
+        [expr {[dict get $figures bias_wake$suffix $trim_figure] * 1e-6 * log(20) / log(1 / $fraction)}]
+    dict set fitted pull_down [expr {[dict get $figures pulldown$suffix pulldown_kohm] * 1000.0}]
+    set named {}
+    dict for {name value} $fitted {
+        dict set named $name$suffix $value
+    }
+    return $named
 }
 
 # every parameter, from the figures of the block benches
 proc model::parameters {figures} {
-    set parameters [poles [dict get $figures loop dc_gain_db] \
-        [expr {[dict get $figures loop ugb_mhz] * 1e6}] [dict get $figures loop phase_margin_deg]]
-    set parameters [dict merge $parameters [trim [dict get $figures code0 error_mv] \
-        [dict get $figures code32 error_mv] [dict get $figures code63 error_mv] [dict get $parameters gain]]]
-    dict set parameters slew_rate [expr {[dict get $figures step slew_v_us] * 1e6}]
+    variable beta_2v5
+    variable near_2v5
+    set parameters [mode $figures "" 1 trim_ready_us 0.05]
+    set parameters [dict merge $parameters [mode $figures _2v5 $beta_2v5 trim_near_us $near_2v5]]
     dict set parameters source_limit [expr {[dict get $figures short isc_source_ma] / 1000.0}]
     dict set parameters sink_limit [expr {[dict get $figures short isc_sink_ma] / 1000.0}]
     dict set parameters bias_ready [expr {[dict get $figures bias_wake bias_ready_us] * 1e-6}]
-    dict set parameters trim_ready [expr {[dict get $figures bias_wake trim_ready_us] * 1e-6}]
     dict set parameters supply_on [expr {([dict get $figures supply idd_ua] - [dict get $figures supply load_ua]) * 1e-6}]
     dict set parameters supply_off [expr {max([dict get $figures powerdown ipd_ua], 0) * 1e-6}]
-    dict set parameters pull_down [expr {[dict get $figures pulldown pulldown_kohm] * 1000.0}]
     dict set parameters ibias_level [dict get $figures supply ibias_v]
     dict for {name value} $parameters {
-        if {![results::finite $value] || ($value <= 0 && $name ni {offset32 supply_off})} {
+        if {![results::finite $value] || ($value <= 0 && $name ni {offset32 offset32_2v5 supply_off})} {
             error "the fitted $name is $value"
         }
     }

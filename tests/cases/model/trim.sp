@@ -11,6 +11,7 @@ rpd pd_s pd 1k
 .control
 op
 let offset_mv = (v(out) - v(vref))*1000
-print offset_mv
+let error_2v5_mv = (v(out) - v(vref)*25/12)*1000
+print offset_mv error_2v5_mv
 .endc
 .end

@@ -18,7 +18,7 @@ set crossings {
     ff_rc_high_105c_3v6 ff_hot_rc_high 105 3.6
 }
 
-# the shortest bench of each block
+# the shortest bench of each block, and the mode change
 set benches {loop follow follow_2v5 classab short wakeup mode}
 
 # rows and benches of the configuration and everything it includes

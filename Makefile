@@ -1,5 +1,5 @@
 config := signoff/tutti_buffer.toml
-benches := follow loop psrr short supply wakeup ramp release powerdown classab trim operating_point
+benches := follow follow_2v5 loop psrr short supply wakeup mode ramp release powerdown classab trim trim_2v5 operating_point
 corner ?= tt
 
 .PHONY: all sim test tcltest signoff pending layout model plots crossings clean $(addprefix sim-,$(benches))

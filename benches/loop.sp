@@ -1,4 +1,4 @@
-* loop gain, broken between the output and tutti_fb
+* loop gain at the amplifier's input, by voltage and current injection
 
 .include cells/tutti_bias.spice
 .include cells/tutti_core.spice
@@ -9,19 +9,30 @@
 .include cells/tutti_amp.spice
 .include benches/fixture.sp
 
-xdut avdd avss vref inm out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 rhi rlo tutti_amp
-xfb avdd avss fb inm rhi rlo sel_2v5 tutti_fb
+xdut avdd avss vref amp_inm out ibias pd trim0 trim1 trim2 trim3 trim4 trim5 rhi rlo tutti_amp
+xfb avdd avss out fb_inm rhi rlo sel_2v5 tutti_fb
+
+* wires of tutti_buffer
+cwire_feedback out avss 20f
+cwire_inm fb_inm avss 20f
+cwire_rhi rhi avss 20f
+cwire_rlo rlo avss 20f
 vpd pd_s 0 0
 rpd pd_s pd 1k
 
-* closed at dc, open at every analysed frequency
-lbreak out fb 1g
-cinject fb inject 1
-vinject inject 0 dc 0 ac 1
+* one injection of each kind at the same point (Middlebrook's double injection), so the tap of tutti_fb
+* keeps the input gate's capacitance, and the trim reference's own path to gn stays closed inside the amplifier
+vprobe amp_inm fb_inm dc 0 ac 1
+iprobe avss amp_inm dc 0 ac 0
 
 .control
 ac dec 40 1 1g
-let loop_gain = -v(out)/v(fb)
+let voltage_ratio = -v(fb_inm)/v(amp_inm)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 1g
+let current_ratio = i(vprobe)/(1 - i(vprobe))
+let loop_gain = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac dc_gain_db find gain_db at=10

@@ -493,3 +493,8 @@ Phase margin with 100 pF
 ------------------------
 
 With 100 pF in place of the 20 pF the loop bench gave 53.1, 61.7 and 45.8 deg at tt, ss_cold and ff_hot on the cells before the 2.5 V option (loop, core extracted, cload edited in a copy of the fixture), and 53.6, 62.2 and 46.2 deg in the 1.2 V mode with tutti_fb in place. The design review's 48.5, 57.4 and 41.1 deg were not reproduced by these runs. The output pole gm2/CL falls to about 3 MHz, under the crossover, and the nulling resistor's zero, near 100 MHz with 1 kOhm, gave no phase there. A designer copy of the loop bench with the resistor as a parameter gave, at ff_hot in the 1.2 V mode, 46.5, 49.0, 51.4, 53.7 and 57.6 deg with 100 pF for 1, 2, 3, 4 and 6 kOhm, and 70.3 to 87.3 deg with 20 pF, while the gain margin at ss_cold fell from 15.3 dB at 1 kOhm to 10.5 dB at 3 kOhm and 8.3 dB at 4 kOhm. The resistor is now 2.6 kOhm (res_high_po, 1.41 by 10 um), which gives 58.8, 69.3 and 49.8 deg with 100 pF and 81.7, 88.6 and 75.0 deg with 20 pF in the 1.2 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner CORNER --at sel_2v5=0,1 --at cl=20p,100p``), and 81.4, 86.6 and 75.9 deg with 100 pF in the 2.5 V mode. The phase margin at 20 pF rose at every corner, and so did the unity-gain bandwidth.
+
+Loop broken ahead of tutti_fb
+-----------------------------
+
+The figures of the two entries above were taken with the loop bench broken between out and tutti_fb by an inductor and a capacitor, the break that the bench used at inm before tutti_fb existed. In the signoff run of that bench the DC gain read 71.6, 73.4 and 67.6 dB at tt, ss_cold and ff_hot, 2.1 dB above the 69.5, 71.3 and 65.4 dB of the run before. Two effects added up. tutti_fb loads out with about 47 kOhm in the 1.2 V mode, against an open-loop output resistance near 6 kOhm, so a voltage injected there reads high. The trim reference also hangs on tutti_fb, so its own path from out through the replica and pt to gn was opened with the main loop. A designer copy that injects both a voltage and a current at that point (Middlebrook's double injection) gave 70.5 dB at tt, and the single injection at the amplifier's gate, where nothing loads the break, gave 69.5 dB and 81.67 deg. The loop bench now uses both injections at the amplifier's input, which keeps the gate's capacitance on the tap in the 2.5 V mode and the trim reference's path inside the amplifier. It gives 69.5 dB and 81.45 deg at tt in the 1.2 V mode and 69.2 dB and 88.9 deg in the 2.5 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner tt --at sel_2v5=0,1``). The phase margins of the other entries moved by less than 3 deg.

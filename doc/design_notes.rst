@@ -497,4 +497,4 @@ With 100 pF in place of the 20 pF the loop bench gave 53.1, 61.7 and 45.8 deg at
 Loop broken ahead of tutti_fb
 -----------------------------
 
-The figures of the two entries above were taken with the loop bench broken between out and tutti_fb by an inductor and a capacitor, the break that the bench used at inm before tutti_fb existed. In the signoff run of that bench the DC gain read 71.6, 73.4 and 67.6 dB at tt, ss_cold and ff_hot, 2.1 dB above the 69.5, 71.3 and 65.4 dB of the run before. Two effects added up. tutti_fb loads out with about 47 kOhm in the 1.2 V mode, against an open-loop output resistance near 6 kOhm, so a voltage injected there reads high. The trim reference also hangs on tutti_fb, so its own path from out through the replica and pt to gn was opened with the main loop. A designer copy that injects both a voltage and a current at that point (Middlebrook's double injection) gave 70.5 dB at tt, and the single injection at the amplifier's gate, where nothing loads the break, gave 69.5 dB and 81.67 deg. The loop bench now uses both injections at the amplifier's input, which keeps the gate's capacitance on the tap in the 2.5 V mode and the trim reference's path inside the amplifier. It gives 69.5 dB and 81.45 deg at tt in the 1.2 V mode and 69.2 dB and 88.9 deg in the 2.5 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner tt --at sel_2v5=0,1``). The phase margins of the other entries moved by less than 3 deg.
+The figures of the two entries above were taken with the loop bench broken between out and tutti_fb by an inductor and a capacitor, the break that the bench used at inm before tutti_fb existed. In the signoff run of that bench the DC gain read 71.6, 73.4 and 67.6 dB at tt, ss_cold and ff_hot, 2.1 dB above the 69.5, 71.3 and 65.4 dB of the run before. Two effects added up. tutti_fb loads out with about 47 kOhm in the 1.2 V mode, against an open-loop output resistance near 6 kOhm, so a voltage injected there reads high. The trim reference also hangs on tutti_fb, so its own path from out through the replica and pt to gn was opened with the main loop. A designer copy that injects both a voltage and a current at that point (Middlebrook's double injection) gave 70.5 dB at tt, and the single injection at the amplifier's gate, where nothing loads the break, gave 69.5 dB and 81.67 deg. The loop bench now uses both injections at the amplifier's input, which keeps the gate's capacitance on the tap in the 2.5 V mode and the trim reference's path inside the amplifier. It gives 69.5 dB and 81.45 deg at tt in the 1.2 V mode and 69.2 dB and 88.9 deg in the 2.5 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner tt --at sel_2v5=0,1``). The phase margins quoted in the other entries moved by 0.3 deg or less in the 1.2 V mode and rose by up to 3.1 deg in the 2.5 V mode.

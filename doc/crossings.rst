@@ -135,7 +135,7 @@ The bias generator is also exercised by powerdown, whose rows (powerdown_current
 Use
 ---
 
-``make crossings`` builds the layout and the model first, because every simulation loads build/model/tutti_buffer.osdi. It empties build/crossings/ and runs every bench at every crossing, one bench at a time, in about 350 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, the commit, every missed row with its command, every row not judged with its reason and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
+``make crossings`` builds the layout and the model first, because every simulation loads build/model/tutti_buffer.osdi. It empties build/crossings/ and runs every bench at every crossing, one bench at a time, in about 380 s with the core extracted. It prints each command and all that ``signoff sim`` prints, then the number of crossings and benches, the commit, every missed row with its command, every row not judged with its reason and every failed run. Each run leaves its log in build/crossings/CROSSING/BENCH.log and its deck and ngspice log under build/crossings/CROSSING/BENCH/.
 
 A run that ends without a figure, prints a figure that is not a number, crashes, or exits with an error while no row is missed counts as failed, and ``make crossings`` then exits non-zero. A run also fails when a row of its bench is not judged, or is judged at fewer settings than its ``at`` asks for. ``signoff sim`` exits with status 1 for a missed row as well, so the script tells the two apart by the row lines it prints. A missed row is printed as ``row NAME, missed`` in the run's output and again in the summary, and the table marks each figure of the row's own settings that lies outside its limits, but it is not a failed run. ``make crossings`` exits 0 when rows are missed and every run printed its figures.
 
@@ -144,12 +144,12 @@ The target also writes the tables of the next section to build/crossings/table.r
 Results
 -------
 
-Every figure below is from ``make crossings`` on commit d97efc5, with tutti_core extracted and the other five blocks on the schematic, unless a line gives its own command. No row is missed at any crossing, every row of the seven benches is judged at every crossing, and every run printed its figures. The run took 350 s. The nearest figures to their limits are these:
+Every figure below is from ``make crossings`` on commit 8c560f4, with tutti_core extracted and the other five blocks on the schematic, unless a line gives its own command. No row is missed at any crossing, every row of the seven benches is judged at every crossing, and every run printed its figures. The run took 384 s. The nearest figures to their limits are these:
 
 * class_ab_balance, top minus bottom is 19.93 nA at ss_rc_low_m40c_3v0 against 20 nA. At the same crossing with the supply at 2.9 V (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold_rc_low --at temp=-40 --at vdd=2.9``) it is 20.08 nA, over the limit, but no row judges that combination, which lies below the supply range. At ss_cold itself it is 9.81 nA (``signoff sim crossings/tutti_buffer.toml follow --corner ss_cold --at temp=-40 --at vdd=3.0``), so the low resistors move it by about 10 nA at the slow corner.
-* unity_gain_bandwidth (stretch), the bandwidth is 3.34 MHz at ff_rc_high_105c_3v6 and 3.36 MHz at ss_105c_3v0 against 3 MHz. High capacitors at 105 C set it, whatever the process.
-* phase_margin_100p, the least is 51.8 deg at ff_105c_3v0 in the 1.2 V mode against 45 deg, then 55.0 deg at tt_105c_3v6 and 55.2 deg at ff_m40c_3v6. In the 2.5 V mode with 100 pF the least is 80.1 deg, at ff_105c_3v0.
-* phase_margin, the least is 76.0 deg at ff_105c_3v0 against 55 deg, and phase_margin_2v5 85.5 deg at the same crossing.
+* unity_gain_bandwidth (stretch), the bandwidth is 3.34 MHz at ff_rc_high_105c_3v6 and 3.35 MHz at ss_105c_3v0 and ss_105c_3v6 against 3 MHz. High capacitors at 105 C set it, whatever the process.
+* phase_margin_100p, the least is 51.9 deg at ff_105c_3v0 in the 1.2 V mode against 45 deg, then 55.1 deg at tt_105c_3v6 and ff_m40c_3v6. In the 2.5 V mode with 100 pF the least is 79.6 deg, at ff_105c_3v0.
+* phase_margin, the least is 75.8 deg at ff_105c_3v0 against 55 deg, and phase_margin_2v5 85.0 deg at the same crossing.
 * wake_overshoot, out rises 11.3 mV above its final value at code 63 at ss_rc_low_m40c_3v0 and 11.1 mV at ff_m40c_3v6 against 50 mV. The other codes and crossings stay within 5.9 mV. In the 2.5 V mode (wake_overshoot_2v5) the most is 1.05 mV, at code 63 at ff_105c_3v0.
 * wake_up_trimmed, the longest is 1.76 us at code 63 at ss_105c_3v6 against 2.5 us. wake_up_2v5 is at most 2.66 us (code 0 at ss_105c_3v0) against 20 us. The 2.5 us of wake_up_trimmed judges the 1.2 V mode alone.
 * output_2v5, out minus 2.5 V is -2.52 mV at ff_105c_3v0 and -2.26 mV at ff_rc_high_105c_3v6 against 5 mV.
@@ -157,7 +157,7 @@ Every figure below is from ``make crossings`` on commit d97efc5, with tutti_core
 * short_sink, the least is 7.61 mA at tt_m40c_3v0 against 4 mA, and short_sink_2v5 7.54 mA at the same crossing. short_source and short_source_2v5 are the same at every crossing, 8.71 mA at ff_rc_high_105c_3v6 at the least and 11.31 mA at ff_105c_3v0 at the most, against 4 and 16 mA.
 * mode_settle, the slowest change of level is 1.07 us, upward at ss_105c_3v0, against 20 us. mode_overshoot is 4.82 mV, downward at ff_105c_3v0, and 0 elsewhere, against 50 mV.
 
-The unity-gain bandwidth rows judge the 1.2 V mode alone. In the 2.5 V mode the bandwidth is 1.67 MHz (ss_105c_3v0) to 2.77 MHz (ff_m40c_3v6) with 20 pF.
+The unity-gain bandwidth rows judge the 1.2 V mode alone. In the 2.5 V mode the bandwidth is 1.66 MHz (ss_105c_3v0) to 2.75 MHz (ff_m40c_3v6) with 20 pF.
 
 The rows follow_tt, class_ab_balance_low_supply, unity_gain_bandwidth_hot and output_headroom_2v5 name one corner in signoff/tutti_buffer.toml. ``signoff sim`` judges every row of a bench at whatever corner it runs, so they are shown at every crossing, and none is missed.
 

@@ -1,11 +1,11 @@
 tutti-buffer datasheet
 ======================
 
-tutti-buffer is a power-gated class-AB reference buffer hard macro for a PMIC on SKY130, built on the 5 V g5v0d10v5 devices. It is a unity-gain follower that carries the 1.2 V bandgap reference to the converter comparators and to a 10 kOhm, 20 pF test pin. A 6-bit current trim brings its offset within 0.5 mV, and its step holds from -40 to 105 C, so a trimmed part drifts by a few uV/C. The output current is limited each way, and a power-down input turns every branch off and holds the output low.
+tutti-buffer is a power-gated class-AB reference buffer hard macro for a PMIC on SKY130, built on the 5 V g5v0d10v5 devices. It carries the 1.2 V bandgap reference to the converter comparators and to a 10 kOhm, 20 pF test pin, as a unity-gain follower or, with sel_2v5 high, at 2.5 V (vref x 25/12), and it stays stable with up to 100 pF on out in either mode. A 6-bit current trim brings its offset within 0.5 mV, and its step holds from -40 to 105 C, so a trimmed part drifts by a few uV/C. The output current is limited each way, and a power-down input turns every branch off and holds the output low.
 
-The first stage is a PMOS pair in its own well with an NMOS mirror load and 64 steered trim units. A floating class-AB control drives a push-pull output stage, and a Miller capacitor with a nulling resistor compensates the loop. Every bias current is copied from the 5 uA that the PMIC's bias generator sinks through ibias, except the trim units' current, which a replica of the input pair derives from a fixed fraction of out.
+The first stage is a PMOS pair in its own well with an NMOS mirror load and 64 steered trim units. A floating class-AB control drives a push-pull output stage, and a Miller capacitor with a nulling resistor compensates the loop. A feedback block (tutti_fb) ties the amplifier's inverting input to out or to the tap of a divider of 25 matched resistors. Every bias current is copied from the 5 uA that the PMIC's bias generator sinks through ibias, except the trim units' current, which a replica of the input pair derives from a fixed fraction of the reference.
 
-The buffer holds no logic of its own. pd and the trim code come from the PMIC's registers, so there is no logic bench, logic flow or logic fault.
+The buffer holds no logic of its own. pd, sel_2v5 and the trim code come from the PMIC's registers, so there is no logic bench, logic flow or logic fault.
 
 Pins
 ----
@@ -32,7 +32,7 @@ Pins
      - bandgap reference, high impedance
    * - out
      - output
-     - 1.2 V
+     - 1.2 V or 2.5 V
      - buffered reference, for a 10 kOhm and 20 pF load
    * - ibias
      - input
@@ -46,6 +46,10 @@ Pins
      - input
      - avdd CMOS
      - offset trim, offset binary with trim5 the MSB, code 32 applies no correction
+   * - sel_2v5
+     - input
+     - avdd CMOS
+     - output level, low for 1.2 V (unity gain), high for 2.5 V (vref x 25/12)
 
 Operating conditions
 --------------------
@@ -69,7 +73,7 @@ Operating conditions
    * - Load on out
      - 
      - 10 kOhm, 20 pF
-     - 
+     - 10 kOhm, 100 pF
    * - ibias
      - 
      - 5 uA

@@ -498,3 +498,13 @@ Loop broken ahead of tutti_fb
 -----------------------------
 
 The figures of the two entries above were taken with the loop bench broken between out and tutti_fb by an inductor and a capacitor, the break that the bench used at inm before tutti_fb existed. In the signoff run of that bench the DC gain read 71.6, 73.4 and 67.6 dB at tt, ss_cold and ff_hot, 2.1 dB above the 69.5, 71.3 and 65.4 dB of the run before. Two effects added up. tutti_fb loads out with about 47 kOhm in the 1.2 V mode, against an open-loop output resistance near 6 kOhm, so a voltage injected there reads high. The trim reference also hangs on tutti_fb, so its own path from out through the replica and pt to gn was opened with the main loop. A designer copy that injects both a voltage and a current at that point (Middlebrook's double injection) gave 70.5 dB at tt, and the single injection at the amplifier's gate, where nothing loads the break, gave 69.5 dB and 81.67 deg. The loop bench now uses both injections at the amplifier's input, which keeps the gate's capacitance on the tap in the 2.5 V mode and the trim reference's path inside the amplifier. It gives 69.5 dB and 81.45 deg at tt in the 1.2 V mode and 69.2 dB and 88.9 deg in the 2.5 V mode (``signoff sim signoff/tutti_buffer.toml loop --corner tt --at sel_2v5=0,1``). The phase margins quoted in the other entries moved by 0.3 deg or less in the 1.2 V mode and rose by up to 3.1 deg in the 2.5 V mode.
+
+Trim search at 2.5 V
+--------------------
+
+The trim search runs unchanged in the 2.5 V mode and reads out against vref x 25/12, because it assumes no direction of the trim, predicts each half of the code range from that half's own ends and ranks codes by magnitude alone. Its repeat check on code 32 stays at 1 uV at out, which is 0.5 uV at the input in this mode. On the first trim reference of the 2.5 V mode (see Trim reference in the 2.5 V mode) the step at out was 1.38 to 1.47 mV and the step across the MSB 0.85 to 1.95 mV over 30 samples at tt (``signoff sim signoff/tutti_buffer.toml trim_2v5 --corner tt --samples 30``). A sweep of all 64 codes on the same samples (``signoff sim signoff/tutti_buffer.toml trim_sweep --corner tt --at sel_2v5=1 --samples 30``) fell strictly with the code, and on every sample the search found the code that was best of the 64. That comparison was not repeated on the present reference, whose step at out is 1.06 to 1.14 mV.
+
+Model trim lag at 2.5 V
+-----------------------
+
+In the 2.5 V mode the model bench first fitted the trim lag at the trim unit's 5% point, as in the 1.2 V mode. On the first trim reference of that mode the model was then 19.5% and 23.7% slow at codes 0 and 63 at tt (2.76 and 2.73 us against 2.31 and 2.21 us, ``signoff sim signoff/tutti_buffer.toml model --corner tt``). The correction at out was near 45 mV there, so the 1 mV band was 2.2% of it, and a first-order lag that is 95% in at 2.10 us reaches the band only 2.67 us after release, while the unit current itself is within 2% of its final value 2.23 us after release. The fit now takes that 2% point from bias_wake in the 2.5 V mode and moves it to the lag's 95% point, and the errors at codes 0 and 63 became 5.6 and 3.0% at tt on that reference. The two-pole loop fit, which cannot give a phase margin of 90 deg or more, was replaced at the same time by a dominant pole with a second pole and a zero fitted to the loop curve from a quarter to twice the crossover, because the zero of tutti_comp lifts the 2.5 V mode to 90 deg and more at ss_cold.

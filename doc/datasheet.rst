@@ -82,7 +82,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` as ``make test`` runs it in ``.ci/run`` on a clean clone. tutti_core is drawn and extracted and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks (marked E). The model's agreement is marked M. Min and max are over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low), and typ is tt. A row given at one corner only shows its figure under that corner's column. The mismatch rows are 30 fixed-seed samples at tt and 27 C. Rows run at trim codes 0, 32 and 63 give their min and max over the codes and corners and their typ at tt and code 32, except the wake-up row of the design review, whose typ is the worst code at tt. The step coefficient is the step at 105 C against -40 C from trim_sweep.
+Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` as ``make test`` runs it in ``.ci/run`` on a clean clone of commit 333c8b7. tutti_core is drawn and extracted and the other five blocks are simulated from their schematics with junction areas and estimated wire loads between blocks (marked E). The model's agreement is marked M. Min and max are over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low), and typ is tt. A row given at one corner only shows its figure under that corner's column. The mismatch rows are 30 fixed-seed samples at tt and 27 C. Rows run at trim codes 0, 32 and 63 give their min and max over the codes and corners and their typ at tt and code 32, except the wake-up row of the design review, whose typ is the worst code at tt. The step coefficient is the step at 105 C against -40 C from trim_sweep.
 
 .. list-table::
    :header-rows: 1
@@ -97,58 +97,58 @@ Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` a
      - Source
    * - Output minus reference, code 32
      - ±2 at tt, ±4
-     - -0.80
-     - -0.61
-     - -0.56
+     - -0.81
+     - -0.62
+     - -0.57
      - mV
      - E
    * - Offset before trim, 30 samples
      - ±15.75
-     - -3.03
+     - -4.01
      -
-     - 2.33
+     - 2.48
      - mV
      - E
    * - Offset after trim, 30 samples
      - ±0.5
-     - -0.26
+     - -0.22
      -
-     - 0.30
+     - 0.25
      - mV
      - E
    * - Offset drift after trim, -40 to 105 C, 30 samples
      - 5 max
-     - 0.13
+     - 0.17
      -
-     - 2.14
+     - 2.15
      - uV/C
      - E
    * - Open-loop DC gain
      - 60 min
-     - 65.4
+     - 65.5
      - 69.5
      - 71.3
      - dB
      - E
    * - Unity-gain phase margin
      - 55 min
-     - 69.7
-     - 74.6
-     - 79.6
+     - 74.7
+     - 81.4
+     - 88.4
      - deg
      - E
    * - Unity-gain bandwidth (stretch)
      - 3 min
-     - 4.04
-     - 4.27
-     - 4.47
+     - 4.10
+     - 4.38
+     - 4.64
      - MHz
      - E
    * - Supply rejection at 100 kHz, codes 0, 32, 63 (stretch)
      - 30 min
-     - 52.7
+     - 52.8
      - 57.8
-     - 61.2
+     - 61.3
      - dB
      - E
    * - Short-circuit current, sourcing
@@ -160,28 +160,28 @@ Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` a
      - E
    * - Short-circuit current, sinking
      - 4 to 16
-     - 6.81
-     - 8.87
-     - 11.08
+     - 6.82
+     - 8.89
+     - 11.09
      - mA
      - E
    * - Wake-up from pd to within 1 mV, code 0
      - 20 max
-     - 1.49
-     - 1.60
-     - 1.72
+     - 1.50
+     - 1.62
+     - 1.73
      - us
      - E
    * - The same, code 32
      - 20 max
-     - 1.56
-     - 1.64
-     - 1.67
+     - 1.57
+     - 1.65
+     - 1.68
      - us
      - E
    * - The same, code 63
      - 20 max
-     - 1.57
+     - 1.62
      - 1.70
      - 1.70
      - us
@@ -189,7 +189,7 @@ Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` a
    * - Supply current with the 120 uA load, tt
      - 440 max
      -
-     - 230.1
+     - 234.4
      -
      - uA
      - E
@@ -197,18 +197,25 @@ Every figure in this section is from ``signoff run signoff/tutti_buffer.toml`` a
      - 1 max
      -
      -
-     - 0.0045
+     - 0.0051
      - uA
      - E
-   * - Model wake-up against transistors, worst of codes 0, 32, 63
+   * - 2.5 V output, out minus 2.5 V at code 32
+     - ±5
+     - -2.39
+     - -1.76
+     - -1.57
+     - mV
+     - E
+   * - Model wake-up against transistors, worst of both modes and codes 0, 32, 63
      - ±20
-     - -2.4
-     - 5.1
-     - 11.6
+     - -6.9
+     - 7.8
+     - 12.1
      - %
      - M
 
-The design review adds rows of its own, held in the same run.
+The design review adds rows of its own, held in the same run. The 2.5 V mode has a table of its own (2.5 V output).
 
 .. list-table::
    :header-rows: 1
@@ -223,16 +230,16 @@ The design review adds rows of its own, held in the same run.
      - Source
    * - Class-AB top source minus bottom sink
      - ±20
-     - -1.0
-     - 3.5
-     - 9.7
+     - -0.8
+     - 3.6
+     - 9.8
      - nA
      - E
    * - The same at ss_cold with avdd at 2.9 V
      - ±20
      -
      -
-     - 9.9
+     - 10.0
      - nA
      - E
    * - Stack sink cascode Vds - Vdsat
@@ -244,93 +251,93 @@ The design review adds rows of its own, held in the same run.
      - E
    * - Floating PMOS current with the load
      - 1 min
-     - 1.94
-     - 2.76
-     - 3.69
+     - 1.87
+     - 2.66
+     - 3.57
      - uA
      - E
    * - Trim reach, code 0 minus code 32
      - 15.25 min
-     - 16.49
+     - 16.45
      -
-     - 17.49
+     - 17.66
      - mV
      - E
    * - Trim reach, code 32 minus code 63
      - 15.25 min
-     - 15.78
+     - 15.66
      -
-     - 16.78
+     - 16.74
      - mV
      - E
    * - Step at the MSB, code 31 minus code 32
      - ±1.0
-     - 0.23
+     - 0.30
      -
-     - 0.80
+     - 0.76
      - mV
      - E
-   * - Trim step coefficient, -40 to 105 C
+   * - Trim step coefficient, -40 to 105 C, both modes
      - ±300
-     - -69
-     - -42
-     - -1
+     - -74
+     - -47
+     - -4
      - ppm/K
      - E
    * - Wake-up from pd to within 1 mV, codes 0, 32, 63
      - 2.5 max
-     - 1.49
+     - 1.50
      - 1.70
-     - 1.72
+     - 1.73
      - us
      - E
    * - Wake-up overshoot above the final value, codes 0, 32, 63
      - 50 max
      - 0.00
      - 0.00
-     - 5.37
+     - 4.27
      - mV
      - E
    * - Ground rejection at 100 kHz, vref on avss, codes 0, 32, 63
      - 30 min
-     - 55.8
-     - 60.9
-     - 62.2
+     - 55.9
+     - 61.0
+     - 62.3
      - dB
      - E
    * - Highest out, avdd ramped in 10 us with pd low
      - 1.25 max
      - 1.2003
      - 1.2003
-     - 1.2013
+     - 1.2012
      - V
      - E
    * - Highest out, avdd ramped in 100 us with pd low
      - 1.25 max
      - 1.1993
-     - 1.1997
-     - 1.2001
+     - 1.1995
+     - 1.1999
      - V
      - E
    * - Largest excursion after a short is released
      - 100 max
-     - 672
-     - 790
-     - 843
+     - 665
+     - 782
+     - 834
      - mV
      - E, missed
    * - Release of a short to within 1 mV
      - 1 max
-     - 0.46
-     - 0.52
-     - 0.56
+     - 0.49
+     - 0.54
+     - 0.58
      - us
      - E
    * - Unity-gain bandwidth at ss_cold and 105 C (stretch)
      - 3 min
      -
      -
-     - 3.27
+     - 3.35
      - MHz
      - E
    * - Fallback messages in the operating point's log
@@ -340,13 +347,27 @@ The design review adds rows of its own, held in the same run.
      - 1
      -
      - E, missed
+   * - Phase margin with 100 pF, 1.2 V mode
+     - 45 min
+     - 49.9
+     - 58.7
+     - 69.1
+     - deg
+     - E
+   * - Phase margin with 100 pF, 2.5 V mode
+     - 45 min
+     - 79.1
+     - 84.5
+     - 89.6
+     - deg
+     - E
 
-``signoff run signoff/tutti_core.toml`` holds the open-loop DC gain at 60 dB or more with only the core extracted and gives 65.4, 69.5 and 71.3 dB. The crossings of supply, temperature and process outside the three corners are tabled in the crossings page, where no row is missed.
+``signoff run signoff/tutti_core.toml`` holds the open-loop DC gain at 60 dB or more with only the core extracted and gives 65.5, 69.5 and 71.3 dB in the same CI run. The crossings of supply, temperature and process outside the three corners are tabled in the crossings page, where no row is missed.
 
 Noise
 -----
 
-Output noise is from ``.noise`` with the sparse solver, since KLU breaks the analysis, by ``signoff sim signoff/tutti_buffer.toml noise --corner CORNER`` as ``make plots`` runs it, with the core extracted. The poly resistors make noise in this analysis (a lone 54 um res_high_po gives 30 nV/rtHz).
+Output noise is from ``.noise`` with the sparse solver, since KLU breaks the analysis, by ``signoff sim signoff/tutti_buffer.toml noise --corner CORNER`` as ``make plots`` runs it, and with ``--at sel_2v5=1`` for the 2.5 V mode, with the core extracted. The poly resistors make noise in this analysis (a lone 54 um res_high_po gives 30 nV/rtHz).
 
 .. list-table::
    :header-rows: 1
@@ -365,14 +386,24 @@ Output noise is from ``.noise`` with the sparse solver, since KLU breaks the ana
      - 33.3 nV/rtHz
      - 45.1 nV/rtHz
    * - Total, 10 Hz to 1 MHz
-     - 38.3 uV rms
+     - 38.2 uV rms
      - 32.9 uV rms
      - 44.9 uV rms
+   * - Density at 1 kHz, sel_2v5 high
+     - 251 nV/rtHz
+     - 238 nV/rtHz
+     - 269 nV/rtHz
+   * - Total, 10 Hz to 1 MHz, sel_2v5 high
+     - 100 uV rms
+     - 88.1 uV rms
+     - 114 uV rms
+
+In the 2.5 V mode the amplifier's noise reaches out multiplied by 25/12 (242 nV/rtHz at 1 kHz at tt), and the divider's 62 kOhm at the tap adds about 67 nV/rtHz in quadrature.
 
 Curves
 ------
 
-``make plots`` runs the loop, psrr, wakeup, noise, trim_sweep, load_line and model benches afresh at each corner and draws these curves with the core extracted. The wake-up is drawn at codes 0, 32 and 63 against the final level, with the model dashed, and the supply rejection at code 32.
+``make plots`` runs the loop, psrr, wakeup, noise, trim_sweep, load_line, model and mode benches afresh at each corner, and the loop bench once more at ten loads from 10 pF to 2 nF in both modes, and draws these curves with the core extracted. The wake-up is drawn at codes 0, 32 and 63 against the final level, with the model dashed, and the supply rejection at code 32. The phase margin against load is drawn for both modes, with the load at which each curve crosses 45 deg in its legend, and the mode change shows out as sel_2v5 is toggled up and down with the part running.
 
 .. image:: loop_gain.png
 
@@ -386,16 +417,20 @@ Curves
 
 .. image:: output_current.png
 
+.. image:: phase_margin_load.png
+
+.. image:: mode_change.png
+
 Trim
 ----
 
-A set bit steers its units from the diode side of the mirror load to the output side, which lowers out, so the offset falls as the code rises. Bit k has 2^k units and a fixed unit stands opposite the MSB, so code 32 applies no correction. The step is 0.512 to 0.543 mV over the 30 samples at tt and 27 C (the trim bench's step_mv, in the same run), and the reach is at least 16.49 mV below code 32 and 15.78 mV above it.
+A set bit steers its units from the diode side of the mirror load to the output side, which lowers out, so the offset falls as the code rises. Bit k has 2^k units and a fixed unit stands opposite the MSB, so code 32 applies no correction. The step is 0.510 to 0.546 mV over the 30 samples at tt and 27 C (the trim bench's step_mv, in the same run), and the reach is at least 16.45 mV below code 32 and 15.66 mV above it.
 
-Each step is the unit current over the input pair's transconductance, which follows absolute temperature. The unit current therefore comes from a replica of the input pair, a PMOS pair at the pair's current density on one tail unit, which a divider of equal res_high_po units unbalances by 70.6 mV taken from out. The difference of its two halves is mirrored into the trim line pt, so the step is set by the divider's ratio and out, and the transconductance cancels. trim_sweep gives a step of 0.5324, 0.5316 and 0.5292 mV at -40, 27 and 105 C at tt (-42 ppm/K), 0.5245, 0.5252 and 0.5244 mV at ss_cold (-1 ppm/K) and 0.5393, 0.5373 and 0.5339 mV at ff_hot (-69 ppm/K), in the same run. The divider loads out, and in power-down it holds out low together with the pull-down.
+Each step is the unit current over the input pair's transconductance, which follows absolute temperature. The unit current therefore comes from a replica of the input pair, a PMOS pair at the pair's current density on one tail unit, which a divider of equal res_high_po units in tutti_fb unbalances by 70.6 mV taken from out (vref/17). The difference of its two halves is mirrored into the trim line pt, so the step is set by the divider's ratio and the reference, and the transconductance cancels. trim_sweep gives a step of 0.5318, 0.5308 and 0.5282 mV at -40, 27 and 105 C at tt (-47 ppm/K), 0.5239, 0.5245 and 0.5234 mV at ss_cold (-7 ppm/K) and 0.5387, 0.5365 and 0.5329 mV at ff_hot (-74 ppm/K), in the same run. The 2.5 V mode has a divider of its own with the same drive (2.5 V output). Both dividers load out, and in power-down they hold out low together with the feedback divider and the pull-down.
 
-The code is found at the test temperature and kept. The trim bench solves every sample again at -40 and 105 C with that code, in the same ngspice run, so each sample keeps its mismatch draw. Over the 30 samples the offset with the code found at 27 C is -0.25 to 0.41 mV at -40 C and -0.30 to 0.30 mV at 105 C, and the drift (largest minus smallest of the three offsets, over 145 C) is 0.13 to 2.14 uV/C. Every one of the 30 samples, trimmed at 27 C, stays within 0.5 mV from -40 to 105 C.
+The code is found at the test temperature and kept. The trim bench solves every sample again at -40 and 105 C with that code, in the same ngspice run, so each sample keeps its mismatch draw. Over the 30 samples the offset with the code found at 27 C is -0.29 to 0.32 mV at -40 C and -0.34 to 0.30 mV at 105 C, and the drift (largest minus smallest of the three offsets, over 145 C) is 0.17 to 2.15 uV/C. Every one of the 30 samples, trimmed at 27 C, stays within 0.5 mV from -40 to 105 C.
 
-A wider set of 200 samples was run once, at tt with its own seed, by ``signoff sim signoff/tutti_buffer.toml trim --corner tt --samples 200 --seed 7 -j 4``. It is a record, not a CI step.
+A wider set of 200 samples was run once on the present cells, at tt with its own seed, by ``signoff sim signoff/tutti_buffer.toml trim --corner tt --samples 200 --seed 7 -j 3`` (12 minutes beside other runs). It is a record, not a CI step.
 
 .. list-table::
    :header-rows: 1
@@ -405,43 +440,43 @@ A wider set of 200 samples was run once, at tt with its own seed, by ``signoff s
      - Least
      - Greatest
    * - Offset before trim
-     - -5.11 mV
-     - 4.67 mV
+     - -5.57 mV
+     - 3.51 mV
    * - Offset after trim
-     - -0.299 mV
-     - 0.296 mV
+     - -0.326 mV
+     - 0.272 mV
    * - Offset at -40 C with the code found at 27 C
-     - -0.491 mV
-     - 0.532 mV
+     - -0.468 mV
+     - 0.419 mV
    * - Offset at 105 C with the code found at 27 C
-     - -0.350 mV
-     - 0.454 mV
+     - -0.376 mV
+     - 0.363 mV
    * - Drift after trim
      - 0.02 uV/C
-     - 3.82 uV/C
+     - 3.20 uV/C
    * - Reach, code 0 minus code 32
-     - 16.30 mV
-     - 17.90 mV
+     - 16.52 mV
+     - 17.72 mV
    * - Reach, code 32 minus code 63
-     - 15.59 mV
-     - 16.89 mV
+     - 15.63 mV
+     - 16.88 mV
    * - Step at the MSB
-     - 0.175 mV
-     - 0.816 mV
+     - 0.190 mV
+     - 0.804 mV
    * - Code found
-     - 22
-     - 41
+     - 21
+     - 39
 
-One sample of the 200 is 0.532 mV from vref at -40 C with the code found at 27 C. The specification's drift row holds on every sample, and the offset after trim is given at the trim temperature.
+Every one of the 200 samples, trimmed at 27 C, stays within 0.5 mV of vref at -40 and 105 C, and every row of the trim bench holds on all of them.
 
-The trim routine (trim/trim.tcl) finds the code from a few measurements of out minus vref. It measures codes 32, 0, 63 and 31, predicts the best code of each half from that half's own ends because the step at the MSB can differ, measures the predictions, and then walks to the neighbours of the best code until none is better. Codes are ranked by the magnitude of the offset, then by their distance from code 32. It measures code 32 again at the end and fails if that moved by more than 1 uV. Over the 30 samples it picks codes 26 to 36.
+The trim routine (trim/trim.tcl) finds the code from a few measurements of out minus vref. It measures codes 32, 0, 63 and 31, predicts the best code of each half from that half's own ends because the step at the MSB can differ, measures the predictions, and then walks to the neighbours of the best code until none is better. Codes are ranked by the magnitude of the offset, then by their distance from code 32. It measures code 32 again at the end and fails if that moved by more than 1 uV. Over the 30 samples it picks codes 24 to 37.
 
 Power-down and wake-up
 ----------------------
 
-With pd high every branch is off, ibias is held at avss, the trim units and the trim reference are off, and out is held low by a weak NMOS in parallel with the trim reference's divider (36.5 kOhm at tt, 38.5 kOhm at ss_cold and 34.9 kOhm at ff_hot, the model bench's runs of the pulldown bench). The supply current, averaged from 50 to 100 us after entry, is 4.5 nA at ff_hot in the signoff run, and 0.7 nA at tt and 0.5 nA at ss_cold in the model bench's runs of the powerdown bench.
+With pd high every branch is off, ibias is held at avss, the trim units and the trim reference are off, and out is held low by a weak NMOS in parallel with the dividers of tutti_fb (31.9 kOhm at tt, 33.8 kOhm at ss_cold and 30.2 kOhm at ff_hot with sel_2v5 low, and 61.0, 62.8 and 60.7 kOhm with it high, the model bench's runs of the pulldown bench in the signoff run). The supply current, averaged from 50 to 100 us after entry, is 5.1 nA at ff_hot with sel_2v5 low and 4.5 nA with it high in the signoff run, and 0.7 nA at tt and 0.5 nA at ss_cold in the model bench's runs of the powerdown bench.
 
-When pd falls, pb settles first and nb, which is copied back from pb, follows, so no NMOS sink can run ahead of the PMOS sources. out rises briefly to between 0.67 and 0.93 V about 0.7 to 0.85 us after the release, while nb comes up, falls back, and then slews to its level at about 2.5 V/us (``make plots``' runs of the wakeup bench). The trim line pt starts at avdd. A kick pulls it down at wake-up: a small PMOS with its gate on pt senses it against a sink of about 77 nA and, while pt sits near avdd, turns on a switch that lets a 5 uA NMOS pull pt. The kick ends as pt reaches its level, so the trim correction settles with the rest of the bias.
+When pd falls, pb settles first and nb, which is copied back from pb, follows, so no NMOS sink can run ahead of the PMOS sources. out rises briefly to between 0.69 and 0.99 V about 0.70 to 0.85 us after the release, while nb comes up, falls back, and then slews to its level at about 2.5 V/us (``make plots``' runs of the wakeup bench). The trim line pt starts at avdd. A kick pulls it down at wake-up: a small PMOS with its gate on pt senses it against a sink of about 77 nA and, while pt sits near avdd, turns on a switch that lets a 5 uA NMOS pull pt. The kick ends as pt reaches its level, so the trim correction settles with the rest of the bias.
 
 .. list-table::
    :header-rows: 1
@@ -452,26 +487,26 @@ When pd falls, pb settles first and nb, which is copied back from pb, follows, s
      - ss_cold
      - ff_hot
    * - Code 0
-     - 1.60 us
-     - 1.72 us
-     - 1.49 us
+     - 1.62 us
+     - 1.73 us
+     - 1.50 us
    * - Code 32
-     - 1.64 us
-     - 1.67 us
-     - 1.56 us
+     - 1.65 us
+     - 1.68 us
+     - 1.57 us
    * - Code 63
      - 1.70 us
-     - 1.57 us
+     - 1.62 us
      - 1.63 us
 
-The figures are wake_us from the signoff run, held by the specification's wake_up row (20 us) and by the project's row wake_up_trimmed (2.5 us). out overshoots its final value by at most 5.37 mV, at ss_cold and code 63, and by 0.08 mV or less elsewhere. At the crossings it overshoots by up to 13.1 mV at code 63 (ff at -40 C and 3.6 V), against the 50 mV of wake_overshoot (crossings page). While avdd ramps from 0 with pd low, out stays below 1.2013 V.
+The figures are wake_us from the signoff run, held by the specification's wake_up row (20 us) and by the project's row wake_up_trimmed (2.5 us). out overshoots its final value by at most 4.27 mV, at ss_cold and code 63, and by 0.001 mV or less elsewhere. At the crossings it overshoots by up to 11.3 mV at code 63 (ss with low passives at -40 C and 3.0 V), against the 50 mV of wake_overshoot (crossings page). While avdd ramps from 0 with pd low, out stays below 1.2012 V. The 2.5 V mode wakes in 2.16 to 2.45 us (2.5 V output).
 
 Short circuit and release
 -------------------------
 
-Each output device has a sense resistor in its source (about 33 Ohm for the PMOS and 27 Ohm for the NMOS) and a clamp whose gate sits on a diode of 25 clamp fingers, biased at 1 uA and stacked on the resistor's inner node. The clamp idles near 50 nA and, in a short, takes the whole 10 uA that pulls the output device's gate, so the clamp sets the limit: 8.06 to 11.37 mA sourcing and 6.81 to 11.08 mA sinking at the three corners, with 10.14 to 10.24 uA in the PMOS clamp and 10.15 to 10.27 uA in the NMOS clamp (iclamp_p_ua and iclamp_n_ua of the short bench in the signoff run). At the crossings the limits are 8.71 to 11.31 mA sourcing and 7.59 to 11.02 mA sinking. With a clamp's gate tied off, the gate drive alone gives 17.2 to 26.7 mA sourcing and 15.6 to 20.3 mA sinking at the corners (design notes, Current limits set by the gate drive).
+Each output device has a sense resistor in its source (about 33 Ohm for the PMOS and 27 Ohm for the NMOS) and a clamp whose gate sits on a diode of 25 clamp fingers, biased at 1 uA and stacked on the resistor's inner node. The clamp idles near 50 nA and, in a short, takes the whole 10 uA that pulls the output device's gate, so the clamp sets the limit: 8.06 to 11.37 mA sourcing and 6.82 to 11.09 mA sinking at the three corners, with 10.14 to 10.24 uA in the PMOS clamp and 10.15 to 10.27 uA in the NMOS clamp (iclamp_p_ua and iclamp_n_ua of the short bench in the signoff run). With sel_2v5 high the limits are 8.06 to 11.37 mA sourcing and 6.76 to 10.95 mA sinking, with 10.01 to 10.24 uA in the clamps. At the crossings the limits are 8.71 to 11.31 mA sourcing and 7.54 to 11.04 mA sinking in either mode. With a clamp's gate tied off, the gate drive alone gives 17.2 to 26.7 mA sourcing and 15.6 to 20.3 mA sinking at the corners (design notes, Current limits set by the gate drive).
 
-After a short is released, out moves 672 to 843 mV from its level at the three corners and is back within 1 mV in 0.46 to 0.56 us (release_excursion and release_settle in the signoff run). The design review aims at 100 mV, so release_excursion is missed and listed in signoff/pending.
+After a short is released, out moves 665 to 834 mV from its level at the three corners and is back within 1 mV in 0.49 to 0.58 us (release_excursion and release_settle in the signoff run). The design review aims at 100 mV, so release_excursion is missed and listed in signoff/pending.
 
 Supply and ground rejection
 ---------------------------
@@ -487,24 +522,225 @@ vref is referred to avss, because the bandgap shares the analog ground. The psrr
      - ss_cold
      - ff_hot
    * - avdd (psrr_100k_db)
-     - 53.9 dB
-     - 54.6 dB
-     - 52.7 dB
+     - 54.0 dB
+     - 54.7 dB
+     - 52.8 dB
    * - avss, vref on avss (psrr_avss_100k_db)
-     - 57.4 dB
-     - 58.6 dB
-     - 55.8 dB
+     - 57.5 dB
+     - 58.7 dB
+     - 55.9 dB
    * - avss, vref on a quiet ground (psrr_avss_quiet_100k_db)
      - 31.5 dB
      - 31.9 dB
      - 31.1 dB
+   * - avdd, sel_2v5 high
+     - 52.9 dB
+     - 52.8 dB
+     - 51.4 dB
+   * - avss, vref on avss, sel_2v5 high
+     - 55.4 dB
+     - 53.3 dB
+     - 57.4 dB
 
-With vref on a quiet ground, out follows about 3% of the avss ripple, so a bandgap returned to another ground loses most of the rejection.
+With vref on a quiet ground, out follows about 3% of the avss ripple, so a bandgap returned to another ground loses most of the rejection. With sel_2v5 high out moves by about 13/12 of the avss ripple (-0.9 to -0.5 dB), because the divider's foot is on avss and out = vref x 25/12 - avss x 13/12.
+
+2.5 V output
+------------
+
+With sel_2v5 high, tutti_fb ties the amplifier's inverting input to the tap of a divider of 25 matched res_high_po units of 9.9 kOhm, 13 from out to the tap and 12 from the tap to avss, so out = vref x 25/12 = 2.5 V. The divider stays on out in both modes and draws 4.8 uA at 1.2 V and 10 uA at 2.5 V. The selector is two NMOS switches, one from inm to out and one from inm to the tap. They carry only the input gate's current, so neither enters the ratio, and an open switch has its gate on avss, half a volt or more below both its ends. A 0.5 pF MIM capacitor across the upper 13 units cancels the pole of the tap's 62 kOhm with the input gate, so the loop crosses over near 2 MHz with a feedback factor of 12/25. The trim reference of this mode is a divider of its own, a half unit over 35 units, whose unit near 1.2 V gives the replica 70.4 mV, 0.24% under the 1.2 V mode's drive, so the step and its temperature coefficient match the 1.2 V mode's and one step is about 1.1 mV at out. The divider that is not in use is opened at its foot. In power-down out is held low, so no divider carries current.
+
+The table gives the 2.5 V mode's rows from the same signoff run (commit 333c8b7), min and max over tt, ss_cold and ff_hot and typ at tt and code 32. The trim rows are the 30 samples of the trim_2v5 bench at tt and 27 C, which searches the code in this mode on out minus vref x 25/12. The floating PMOS current and the loop figures other than the phase margin are printed by their benches in that run and judged by no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 8
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Out minus 2.5 V, code 32 (output_2v5)
+     - ±5
+     - -2.39
+     - -1.76
+     - -1.57
+     - mV
+   * - Out minus 2.5 V before trim, 30 samples
+     -
+     - -9.25
+     -
+     - 6.44
+     - mV
+   * - Out minus 2.5 V after trim, 30 samples (trim_2v5)
+     - ±1.25
+     - -0.56
+     -
+     - 0.52
+     - mV
+   * - Trim step at out, 30 samples
+     -
+     - 1.06
+     -
+     - 1.14
+     - mV
+   * - Trim step coefficient, -40 to 105 C
+     - ±300
+     - -72
+     - -44
+     - -4
+     - ppm/K
+   * - Loop phase margin, 20 pF
+     - 55 min
+     - 85.0
+     - 88.9
+     - 93.0
+     - deg
+   * - Loop phase margin, 100 pF
+     - 45 min
+     - 79.1
+     - 84.5
+     - 89.6
+     - deg
+   * - Loop crossover, 20 pF
+     -
+     - 2.04
+     - 2.14
+     - 2.26
+     - MHz
+   * - Loop gain at DC
+     -
+     - 66.3
+     - 69.2
+     - 70.2
+     - dB
+   * - Short-circuit current, sourcing
+     - 4 to 16
+     - 8.06
+     - 9.70
+     - 11.37
+     - mA
+   * - Short-circuit current, sinking
+     - 4 to 16
+     - 6.76
+     - 8.83
+     - 10.95
+     - mA
+   * - Wake-up from pd to within 1 mV, codes 0, 32, 63
+     - 20 max
+     - 2.16
+     - 2.31
+     - 2.45
+     - us
+   * - Wake-up overshoot, codes 0, 32, 63
+     - 50 max
+     - 0.00
+     - 0.00
+     - 1.01
+     - mV
+   * - Supply rejection at 100 kHz, codes 0, 32, 63
+     - 30 min
+     - 51.4
+     - 62.8
+     - 62.8
+     - dB
+   * - Supply current with the 250 uA load, tt
+     - 440 max
+     -
+     - 367.5
+     -
+     - uA
+   * - Power-down supply current, ff_hot
+     - 1 max
+     -
+     -
+     - 0.0045
+     - uA
+   * - Output PMOS Vsd - Vdsat with the load, ss_cold
+     - 0.1 min
+     - 0.380
+     -
+     -
+     - V
+   * - Floating PMOS current with the load, ss_cold
+     -
+     - 0.28
+     -
+     -
+     - uA
+   * - Level change to within 1 mV, sel_2v5 toggled while running
+     - 20 max
+     - 0.78
+     - 0.85
+     - 0.94
+     - us
+   * - Overshoot beyond the new level
+     - 50 max
+     - 0.00
+     - 0.00
+     - 1.54
+     - mV
+   * - Model wake-up against transistors, codes 0, 32, 63
+     - ±20
+     - -3.8
+     - 2.6
+     - 5.2
+     - %
+
+The error at code 32 is the input offset at code 32 times 25/12 plus 2.5 V over the loop gain (0.87 mV at tt), and the trim takes out both. The output PMOS keeps 0.38 V over its saturation voltage at ss_cold and 3.0 V with the 250 uA load, and 0.33 V at the crossing of ss, 3.0 V and 105 C (crossings page). With that load the floating PMOS of the class-AB control carries only 0.28 uA at ss_cold, against 1.87 uA in the 1.2 V mode, because the output PMOS's gate sits lower. The floating NMOS still carries 9.9 uA and couples gp to gn, and the loop keeps 93.0 deg there.
+
+The mode bench toggles sel_2v5 up at 5 us and down at 35 us with the part running. out slews the 1.3 V at about 3 V/us, the first stage's current over the Miller capacitor, and reaches 1 mV of the new level in 0.78 to 0.94 us the slower way. Going down at ff_hot it passes the new level by 1.54 mV.
+
+Load capacitance
+----------------
+
+The comparators' inputs and the wiring can add tens of pF to the 20 pF of the test pin. The phase margin below is from ``make plots``, which runs ``signoff sim signoff/tutti_buffer.toml loop --corner CORNER --at sel_2v5=0,1 --at cl=10p,20p,50p,100p,150p,200p,300p,500p,1n,2n`` at each corner with 10 kOhm on out. The largest load that keeps 45 deg is interpolated on a log scale between the swept loads. The 1.2 V mode at ff_hot sets the limit of the macro, 128 pF, and the project's row phase_margin_100p holds 45 deg at 100 pF in both modes at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - Corner and mode
+     - 20 pF
+     - 50 pF
+     - 100 pF
+     - Largest load with 45 deg
+   * - tt, 1.2 V
+     - 81.4 deg
+     - 71.9 deg
+     - 58.7 deg
+     - 189 pF
+   * - ss_cold, 1.2 V
+     - 88.4 deg
+     - 81.0 deg
+     - 69.1 deg
+     - 287 pF
+   * - ff_hot, 1.2 V
+     - 74.7 deg
+     - 63.3 deg
+     - 49.9 deg
+     - 128 pF
+   * - tt, 2.5 V
+     - 88.9 deg
+     - 87.3 deg
+     - 84.5 deg
+     - 1170 pF
+   * - ss_cold, 2.5 V
+     - 93.0 deg
+     - 91.7 deg
+     - 89.6 deg
+     - 1670 pF
+   * - ff_hot, 2.5 V
+     - 85.0 deg
+     - 82.8 deg
+     - 79.1 deg
+     - 800 pF
 
 Model
 -----
 
-model/tutti_buffer.va is a continuous-time Verilog-A model with the ports of tutti_buffer. ``make model`` compiles it with OpenVAF to build/model/tutti_buffer.osdi, which ngspice loads with ``pre_osdi``. model/tutti_buffer.spice wraps it as a subcircuit named tutti_buffer, and the deck gives its card, ``.model tutti_buffer_model tutti_buffer`` with the parameters below.
+model/tutti_buffer.va is a continuous-time Verilog-A model with the ports of tutti_buffer. ``make model`` compiles it with OpenVAF to build/model/tutti_buffer.osdi, which ngspice loads with ``pre_osdi``. model/tutti_buffer.spice wraps it as a subcircuit named tutti_buffer, and the deck gives its card, ``.model tutti_buffer_model tutti_buffer`` with the parameters below. Each parameter with a _2v5 twin takes the twin's value with sel_2v5 high. The figures are the model bench's in the signoff run (commit 333c8b7).
 
 .. list-table::
    :header-rows: 1
@@ -515,103 +751,120 @@ model/tutti_buffer.va is a continuous-time Verilog-A model with the ports of tut
      - tt
      - ss_cold
      - ff_hot
-   * - gain
-     - DC gain (loop), dB here
-     - 69.45
-     - 71.28
-     - 65.42
-   * - pole1
+   * - gain, gain_2v5
+     - amplifier DC gain (loop, the loop gain over the feedback factor), dB here
+     - 69.50, 75.55
+     - 71.33, 76.56
+     - 65.49, 72.70
+   * - pole1, pole1_2v5
      - dominant pole (loop), Hz
-     - 1493
-     - 1240
-     - 2308
-   * - pole2
-     - second pole (loop), MHz here
-     - 15.5
-     - 24.2
-     - 10.9
-   * - slew_rate
+     - 1483, 746
+     - 1261, 687
+     - 2261, 987
+   * - pole2, pole2_2v5
+     - second pole (loop curve), MHz here
+     - 28.5, 96.3
+     - 128, 7.68
+     - 14.8, 22.5
+   * - zero, zero_2v5
+     - zero (loop curve), MHz here
+     - 1000, 1000
+     - 1000, 6.40
+     - 563, 425
+   * - slew_rate, slew_rate_2v5
      - slew rate (step), V/us here
-     - 2.52
-     - 2.36
-     - 2.77
-   * - offset32
-     - input offset at code 32 (follow at code 32), mV here
-     - -0.208
-     - -0.235
-     - -0.156
-   * - step
-     - offset step per code (follow at codes 0 and 63), mV here
-     - 0.532
-     - 0.524
-     - 0.534
+     - 2.43, 2.68
+     - 2.16, 2.48
+     - 2.72, 2.94
+   * - offset32, offset32_2v5
+     - input offset at code 32 (follow, follow_2v5 at code 32), mV here
+     - -0.218, -0.425
+     - -0.243, -0.382
+     - -0.175, -0.568
+   * - step, step_2v5
+     - input offset step per code (follow, follow_2v5 at codes 0 and 63), mV here
+     - 0.531, 0.530
+     - 0.524, 0.523
+     - 0.533, 0.533
    * - source_limit, sink_limit
      - current limits (short), mA here
-     - 9.70, 8.87
-     - 8.06, 6.81
-     - 11.37, 11.08
+     - 9.70, 8.89
+     - 8.06, 6.82
+     - 11.37, 11.09
    * - bias_ready
      - release to pb and nb within 10% (bias_wake), us here
      - 1.09
      - 1.15
      - 1.00
-   * - trim_ready
-     - release to the current of a trim unit within 5%, the buffer a follower (bias_wake), us here
-     - 1.61
-     - 1.52
-     - 1.53
+   * - trim_ready, trim_ready_2v5
+     - release to the trim correction's 95% point (bias_wake), us here
+     - 1.61, 1.77
+     - 1.52, 1.77
+     - 1.53, 1.73
    * - supply_on
      - supply current less the load current (supply), uA here
-     - 110.1
-     - 102.0
-     - 121.0
+     - 114.5
+     - 106.1
+     - 125.6
    * - supply_off
      - power-down supply current (powerdown), nA here
-     - 0.72
-     - 0.54
-     - 4.49
-   * - pull_down
-     - weak pull-down in power-down (pulldown), kOhm here
-     - 36.5
-     - 38.5
-     - 34.9
+     - 0.73
+     - 0.55
+     - 5.07
+   * - pull_down, pull_down_2v5
+     - pull-down of out in power-down (pulldown), kOhm here
+     - 31.9, 61.0
+     - 33.8, 62.8
+     - 30.2, 60.7
    * - ibias_level
      - voltage of ibias at 5 uA (supply), V
      - 1.14
      - 1.19
      - 1.08
 
-The model's loop is two poles. The first stage is a transconductance into the dominant pole whose output current is limited to the slew rate, and the output stage drives out through a conductance whose current is limited each way by a tanh. The bias is a lag that reaches 90% at bias_ready after pd falls, and the first stage and the output stage turn on as it passes 90%. The trim pins and pd are read against avdd/2 with a smooth threshold, and the offset is offset32 minus step times the code above 32 times the trim line's own lag, which reaches 95% at trim_ready. The 95% point is used because the wake-up band of 1 mV is about 6% of the full correction at codes 0 and 63. bias_wake runs the buffer as a follower, because the trim reference follows out. In power-down out is held by the pull-down, and the supply current moves between supply_on and supply_off.
+The first stage compares vref plus the offset with out times the feedback factor, 1 with sel_2v5 low and 12/25 with it high, so out settles at vref x 25/12 in the 2.5 V mode, the crossover falls with the loop gain and the trim step at out is the input step over the feedback factor. The first stage is a transconductance into the dominant pole whose output current is limited to the slew rate. A second pole and a zero follow, and the output stage drives out through a conductance whose current is limited each way by a tanh. The bias is a lag that reaches 90% at bias_ready after pd falls, and the first stage and the output stage turn on as it passes 90%. The trim pins, sel_2v5 and pd are read against avdd/2 with a smooth threshold, and the offset is offset32 minus step times the code above 32 times the trim line's own lag, which reaches 95% at trim_ready. The 95% point is used because the wake-up band of 1 mV is about 6% of the full correction at codes 0 and 63 in the 1.2 V mode. In the 2.5 V mode the band is about 3% of the correction at out, so trim_ready_2v5 is taken from the unit current's 2% point and moved to the lag's 95% point. bias_wake runs the buffer as a follower, because the trim reference follows out. In power-down out is held by the pull-down, and the supply current moves between supply_on and supply_off. Where the loop curve shows no second pole or zero below 1 GHz, the fit leaves it at the 1 GHz bound.
 
-The model bench (model/model_bench.tcl) fits every parameter at a corner from the block benches named above, never from the whole buffer's wake-up, then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63. wake_error_pct is the error of largest magnitude over the three codes, with its sign.
+The model bench (model/model_bench.tcl) fits every parameter at a corner from the block benches named above, in each mode, never from the whole buffer's wake-up. It takes the DC gain and the crossover from the loop bench, sets pole1 so that the loop gain is 1 at the crossover, and fits the second pole and the zero to the loop curve from a quarter to twice the crossover, and it fails if the fitted phase margin is more than 2 deg from the bench's. It then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63 in both modes. wake_error_pct is the error of largest magnitude over the six, with its sign.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
-   * - Code
+   * - Mode and code
      - tt, transistors and model
      - ss_cold, transistors and model
      - ff_hot, transistors and model
-   * - 0
-     - 1.60, 1.68 us (5.1%)
-     - 1.72, 1.80 us (4.9%)
-     - 1.49, 1.51 us (1.9%)
-   * - 32
-     - 1.64, 1.66 us (0.9%)
-     - 1.67, 1.77 us (6.5%)
-     - 1.56, 1.56 us (0.0%)
-   * - 63
-     - 1.70, 1.64 us (-3.5%)
-     - 1.57, 1.75 us (11.6%)
-     - 1.63, 1.59 us (-2.4%)
+   * - 1.2 V, 0
+     - 1.62, 1.75 us (7.8%)
+     - 1.73, 1.87 us (7.9%)
+     - 1.50, 1.57 us (4.4%)
+   * - 1.2 V, 32
+     - 1.65, 1.70 us (3.2%)
+     - 1.68, 1.84 us (9.7%)
+     - 1.57, 1.54 us (-1.9%)
+   * - 1.2 V, 63
+     - 1.70, 1.68 us (-1.4%)
+     - 1.62, 1.82 us (12.1%)
+     - 1.63, 1.52 us (-6.9%)
+   * - 2.5 V, 0
+     - 2.39, 2.45 us (2.6%)
+     - 2.45, 2.58 us (5.2%)
+     - 2.31, 2.31 us (-0.4%)
+   * - 2.5 V, 32
+     - 2.31, 2.37 us (2.6%)
+     - 2.42, 2.51 us (4.0%)
+     - 2.16, 2.19 us (1.6%)
+   * - 2.5 V, 63
+     - 2.25, 2.31 us (2.7%)
+     - 2.40, 2.46 us (2.6%)
+     - 2.22, 2.13 us (-3.8%)
 
-The worst errors, 5.1, 11.6 and -2.4% (signoff run), are within the 20% of model_wake_up. Its own tests (tests/model.test) read back a known pole pair and gain from the model's loop within 3%, check that eight codes up lower out by eight steps, check that the trim correction at code 0 is 95% in at trim_ready, check the wake-up error and the choice of the worst code, and check that garbled fit inputs fail.
+The worst errors, 7.8, 12.1 and -6.9% (signoff run), are within the 20% of model_wake_up, and the worst of the 2.5 V mode is 5.2%. Its own tests (tests/model.test) read back a known gain, poles and zero from the model's loop curve in each mode, check that eight codes up lower out by eight steps over the feedback factor, that the model settles at vref x 25/12 with sel_2v5 high, that the trim correction is 95% in at trim_ready, the slew and pull-down in each mode, the wake-up error and the choice of the worst code, and that garbled fit inputs, a phase margin that the curve does not bear out and a missing 2.5 V bench fail.
 
 Area
 ----
 
-tutti_core measures 12000 um2 (tutti_core.area_um2 from ``signoff run signoff/tutti_core.toml``), about 110 by 109 um. The other blocks are not drawn. As an estimate, their device areas from the schematics (4110 um2 for tutti_bias, 1000 um2 for tutti_classab and 490 um2 for tutti_output, the sums of w times l times mult over each schematic's devices) are scaled by the core's ratio of drawn to device area, 6.2, and the Miller capacitor of tutti_comp is taken at its 1521 um2 plate plus a fifth. That gives about 48500 um2, or 0.05 mm2, for the whole macro. This figure is an estimate, not a drawn area.
+tutti_core measures 12000 um2 (tutti_core.area_um2 from ``signoff run signoff/tutti_core.toml``), about 110 by 109 um. The other blocks are not drawn. As an estimate, their transistor areas from the schematics (3910 um2 for tutti_bias, 1000 um2 for tutti_classab, 490 um2 for tutti_output and 50 um2 for tutti_fb, the sums of w times l times mult over each schematic's devices) are scaled by the core's ratio of drawn to device area, 6.2. The Miller capacitor of tutti_comp and the feed-forward capacitor of tutti_fb are taken at their 1521 and 256 um2 plates plus a fifth, and the 4680 um2 of resistor body in tutti_fb at twice that for ends and spacing. That gives about 57300 um2, or 0.06 mm2, for the whole macro. This figure is an estimate, not a drawn area.
 
 .. image:: tutti_core_layout.png
 
@@ -621,6 +874,7 @@ Open items
 These are listed in signoff/pending and printed by every ``make test``.
 
 - The operating point needs ngspice's dynamic gmin stepping at every corner. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
-- out moves up to 843 mV from its level after a short is released, against the 100 mV of release_excursion.
+- out moves up to 834 mV from its level after a short is released, against the 100 mV of release_excursion.
 - One planted circuit fault is not caught: the class-AB stack-node pulls left out.
-- The 2.5 V output option, the second part of the later release, is not built yet.
+
+Every other row of the specification, the later release's drift row and 2.5 V option included, is built and met at every corner.

@@ -41,12 +41,12 @@ def save(fig, name):
         sys.exit(f"curves: {path} is over 400 kB")
 
 
-def corner_curves(bench, name, xlabel, ylabel, scale=1.0, axis=None, code=None, **style):
+def corner_curves(bench, name, xlabel, ylabel, scale=1.0, axis=None, setting=None, **style):
     """One curve a corner from the first two columns of a bench's table."""
     fig, axes = figure()
     draw = getattr(axes, axis or "plot")
     for corner, label in corners.items():
-        folder = None if code is None else f"{corner}_code_{code}"
+        folder = None if setting is None else f"{corner}_{setting}"
         data = table(corner, bench, name, folder=folder)
         draw(data[:, 0], data[:, 1] * scale, color=colours[corner], label=label, **style)
     axes.set_xlabel(xlabel)
@@ -100,13 +100,13 @@ panels[-1].set_xlabel("time (us), pd released at 2 us")
 save(fig, "wake_up.png")
 
 # supply rejection, noise, offset against code, output current
-fig, axes = corner_curves("psrr", "psrr.txt", "frequency (Hz)", "supply rejection at code 32 (dB)", axis="semilogx", code=32)
+fig, axes = corner_curves("psrr", "psrr.txt", "frequency (Hz)", "supply rejection at code 32 (dB)", axis="semilogx", setting="code_32")
 save(fig, "supply_rejection.png")
 
 fig, axes = corner_curves("noise", "noise.txt", "frequency (Hz)", "output noise (nV/rtHz)", scale=1e9, axis="loglog")
 save(fig, "noise.png")
 
-fig, axes = corner_curves("trim_sweep", "trim_sweep.txt", "trim code", "out - vref (mV)", marker=".")
+fig, axes = corner_curves("trim_sweep", "trim_sweep.txt", "trim code", "out - vref (mV)", setting="sel_2v5_0", marker=".")
 save(fig, "trim.png")
 
 fig, axes = corner_curves("load_line", "load_line.txt", "out held at (V)", "current out of the pin (mA)")
@@ -132,8 +132,8 @@ for corner, label in corners.items():
             margins[round(float(words["sel_2v5"]))][farads(words["cl"])] = float(line.split(",")[2])
     for mode, style, level in ((0, "-", "1.2 V"), (1, "--", "2.5 V")):
         loads = sorted(margins[mode])
-        if len(loads) < 3:
-            sys.exit(f"curves: {path} holds {len(loads)} loads for the {level} mode")
+        if len(loads) != 10:
+            sys.exit(f"curves: {path} holds {len(loads)} of the 10 loads for the {level} mode")
         degrees = [margins[mode][load] for load in loads]
         largest = "beyond the sweep"
         for (low, high), (above, below) in zip(zip(loads, loads[1:]), zip(degrees, degrees[1:])):

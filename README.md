@@ -25,56 +25,73 @@ Every current is copied from the 5 uA reference through self-cascoded mirrors. T
 
 ## Results
 
-tutti_core is drawn and extracted, and the other four blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone, with the core extracted, except the model's row, which compares the Verilog-A model with the same transistors. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own. Rows that a trimmed part can change run at codes 0, 32 and 63, and the drift row solves each trimmed sample again at -40 and 105 C with the code found at 27 C.
+tutti_core is drawn and extracted, and the other five blocks are simulated from their schematics with junction areas and estimated wire loads between blocks. Every figure below is from `signoff run signoff/tutti_buffer.toml` as `.ci/run` runs it on a clean clone (commit 333c8b7), with the core extracted, except the model's row, which compares the Verilog-A model with the same transistors. The offset and trim rows are 30 fixed-seed mismatch samples at tt and 27 C, with each of the 64 trim units drawn, extracted and simulated as a device of its own. Rows that a trimmed part can change run at codes 0, 32 and 63, and the drift row solves each trimmed sample again at -40 and 105 C with the code found at 27 C.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.61 mV | -0.56 mV | -0.80 mV |
-| Open-loop DC gain | 60 dB min | 69.5 dB | 71.3 dB | 65.4 dB |
-| Unity-gain phase margin | 55 deg min | 74.6 deg | 79.6 deg | 69.7 deg |
-| Unity-gain bandwidth (stretch) | 3 MHz min | 4.27 MHz | 4.47 MHz | 4.04 MHz |
-| Supply rejection at 100 kHz, codes 0, 32, 63 (stretch) | 30 dB min | 53.9, 57.8, 61.2 dB | 54.6, 59.1, 61.1 dB | 52.7, 56.0, 60.1 dB |
+| Output minus reference, code 32 | ±2 mV at tt, ±4 mV | -0.62 mV | -0.57 mV | -0.81 mV |
+| Open-loop DC gain | 60 dB min | 69.5 dB | 71.3 dB | 65.5 dB |
+| Unity-gain phase margin | 55 deg min | 81.4 deg | 88.4 deg | 74.7 deg |
+| Unity-gain bandwidth (stretch) | 3 MHz min | 4.38 MHz | 4.64 MHz | 4.10 MHz |
+| Supply rejection at 100 kHz, codes 0, 32, 63 (stretch) | 30 dB min | 54.0, 57.8, 61.3 dB | 54.7, 59.1, 61.1 dB | 52.8, 56.1, 60.2 dB |
 | Short-circuit current, sourcing | 4 to 16 mA | 9.70 mA | 8.06 mA | 11.37 mA |
-| Short-circuit current, sinking | 4 to 16 mA | 8.87 mA | 6.81 mA | 11.08 mA |
-| Wake-up to 1 mV, codes 0, 32, 63 | 20 us max | 1.60, 1.64, 1.70 us | 1.72, 1.67, 1.57 us | 1.49, 1.56, 1.63 us |
-| Supply current with the 120 uA load | 440 uA max at tt | 230.1 uA | | |
-| Power-down supply current | 1 uA max at ff_hot | | | 4.5 nA |
-| Offset before trim, 30 samples | ±15.75 mV | -3.03 to 2.33 mV | | |
-| Offset after trim, 30 samples | ±0.5 mV | -0.26 to 0.30 mV | | |
-| Offset drift after trim, 30 samples | 5 uV/C max | 0.13 to 2.14 uV/C | | |
-| Model wake-up against transistors, worst of codes 0, 32, 63 (model) | ±20% | 5.1% | 11.6% | -2.4% |
+| Short-circuit current, sinking | 4 to 16 mA | 8.89 mA | 6.82 mA | 11.09 mA |
+| Wake-up to 1 mV, codes 0, 32, 63 | 20 us max | 1.62, 1.65, 1.70 us | 1.73, 1.68, 1.62 us | 1.50, 1.57, 1.63 us |
+| Supply current with the 120 uA load | 440 uA max at tt | 234.4 uA | | |
+| Power-down supply current | 1 uA max at ff_hot | | | 5.1 nA |
+| Offset before trim, 30 samples | ±15.75 mV | -4.01 to 2.48 mV | | |
+| Offset after trim, 30 samples | ±0.5 mV | -0.22 to 0.25 mV | | |
+| Offset drift after trim, 30 samples | 5 uV/C max | 0.17 to 2.15 uV/C | | |
+| 2.5 V output, out minus 2.5 V at code 32 | ±5 mV | -1.76 mV | -1.57 mV | -2.39 mV |
+| Model wake-up against transistors, worst of both modes and codes 0, 32, 63 (model) | ±20% | 7.8% | 12.1% | -6.9% |
 
-The project adds rows of its own, from the design review.
+The project adds rows of its own, from the design review and for the 2.5 V mode.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Class-AB top source minus bottom sink | ±20 nA | 3.5 nA | 9.7 nA | -1.0 nA |
-| The same at 2.9 V | ±20 nA | | 9.9 nA | |
+| Class-AB top source minus bottom sink | ±20 nA | 3.6 nA | 9.8 nA | -0.8 nA |
+| The same at 2.9 V | ±20 nA | | 10.0 nA | |
 | Stack sink cascode Vds - Vdsat | 0.1 V min | 0.99 V | 0.41 V | 1.60 V |
-| Floating PMOS current with the load | 1 uA min | 2.76 uA | 1.94 uA | 3.69 uA |
-| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.49 to 17.49 mV | | |
-| Trim reach, code 32 minus code 63 | 15.25 mV min | 15.78 to 16.78 mV | | |
-| Trim step, code 31 minus code 32 | ±1.0 mV | 0.23 to 0.80 mV | | |
-| Trim step coefficient, -40 to 105 C | ±300 ppm/K | -42 ppm/K | -1 ppm/K | -69 ppm/K |
-| Wake-up to 1 mV, codes 0, 32, 63 | 2.5 us max | 1.70 us worst | 1.72 us worst | 1.63 us worst |
-| Wake-up overshoot above the final value, codes 0, 32, 63 | 50 mV max | 0.02 mV | 5.37 mV | 0.08 mV |
-| Ground rejection at 100 kHz, vref on avss, codes 0, 32, 63 | 30 dB min | 57.4, 60.9, 61.2 dB | 58.6, 62.2, 61.0 dB | 55.8, 59.0, 59.9 dB |
-| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2003 V | 1.2013 V | 1.2003 V |
-| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.1997 V | 1.2001 V | 1.1993 V |
-| Largest excursion after a short is released | 100 mV max | 790 mV | 843 mV | 672 mV |
-| Release of a short to within 1 mV | 1 us max | 0.52 us | 0.56 us | 0.46 us |
-| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.27 MHz | |
+| Floating PMOS current with the load | 1 uA min | 2.66 uA | 1.87 uA | 3.57 uA |
+| Trim reach, code 0 minus code 32 | 15.25 mV min | 16.45 to 17.66 mV | | |
+| Trim reach, code 32 minus code 63 | 15.25 mV min | 15.66 to 16.74 mV | | |
+| Trim step, code 31 minus code 32 | ±1.0 mV | 0.30 to 0.76 mV | | |
+| Trim step coefficient, -40 to 105 C, 1.2 V and 2.5 V modes | ±300 ppm/K | -47, -44 ppm/K | -7, -4 ppm/K | -74, -72 ppm/K |
+| Wake-up to 1 mV, codes 0, 32, 63 | 2.5 us max | 1.70 us worst | 1.73 us worst | 1.63 us worst |
+| Wake-up overshoot above the final value, codes 0, 32, 63 | 50 mV max | 0.00 mV | 4.27 mV | 0.00 mV |
+| Ground rejection at 100 kHz, vref on avss, codes 0, 32, 63 | 30 dB min | 57.5, 61.0, 61.2 dB | 58.7, 62.3, 61.0 dB | 55.9, 59.1, 60.0 dB |
+| Highest out, avdd ramped from 0 in 10 us, pd low | 1.25 V max | 1.2003 V | 1.2012 V | 1.2003 V |
+| Highest out, avdd ramped from 0 in 100 us, pd low | 1.25 V max | 1.1995 V | 1.1999 V | 1.1993 V |
+| Largest excursion after a short is released | 100 mV max | 782 mV | 834 mV | 665 mV |
+| Release of a short to within 1 mV | 1 us max | 0.54 us | 0.58 us | 0.49 us |
+| Unity-gain bandwidth at 105 C (stretch) | 3 MHz min | | 3.35 MHz | |
 | Fallback messages in the operating point's log | 0 | 1 | 1 | 1 |
+| Phase margin with 100 pF, 1.2 V and 2.5 V modes | 45 deg min | 58.7, 84.5 deg | 69.1, 89.6 deg | 49.9, 79.1 deg |
+
+| 2.5 V mode row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Out minus 2.5 V after a trim search, 30 samples | ±1.25 mV | -0.56 to 0.52 mV | | |
+| Loop phase margin | 55 deg min | 88.9 deg | 93.0 deg | 85.0 deg |
+| Short-circuit current, sourcing | 4 to 16 mA | 9.70 mA | 8.06 mA | 11.37 mA |
+| Short-circuit current, sinking | 4 to 16 mA | 8.83 mA | 6.76 mA | 10.95 mA |
+| Wake-up to 1 mV, codes 0, 32, 63 | 20 us max | 2.39, 2.31, 2.25 us | 2.45, 2.42, 2.40 us | 2.31, 2.16, 2.22 us |
+| Wake-up overshoot, codes 0, 32, 63 | 50 mV max | 0.26 mV | 0.01 mV | 1.01 mV |
+| Power-down supply current | 1 uA max at ff_hot | | | 4.5 nA |
+| Supply rejection at 100 kHz, codes 0, 32, 63 | 30 dB min | 52.9, 62.8, 55.3 dB | 52.8, 60.4, 53.2 dB | 51.4, 60.7, 59.2 dB |
+| Supply current with the 250 uA load | 440 uA max at tt | 367.5 uA | | |
+| Output PMOS Vsd - Vdsat with the load | 0.1 V min at ss_cold | | 0.380 V | |
+| sel_2v5 toggled while running, time to 1 mV of the new level | 20 us max | 0.85 us | 0.94 us | 0.78 us |
+| sel_2v5 toggled while running, overshoot beyond the new level | 50 mV max | 0.00 mV | 0.00 mV | 1.54 mV |
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. `signoff run signoff/tutti_core.toml` holds the open-loop DC gain at 60 dB or more with only the core extracted. The crossings outside the three corners are in doc/crossings.rst, and no row is missed there. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 790, 843 and 672 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.46 to 0.56 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the 2.5 V output option, which is not built yet, and the one planted fault that is not caught, and `make test` prints it.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 782, 834 and 665 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.49 to 0.58 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the one planted fault that is not caught, and `make test` prints it. Every other row of the specification, of the later release and of the project is met at every corner.
 
 ## Model
 
-model/tutti_buffer.va is a continuous-time Verilog-A model of the whole buffer for OpenVAF, with the ports of tutti_buffer. It holds the DC gain and two poles, the slew rate, the input offset against trim code, the current limit each way, the wake-up from pd with the trim line's own lag, and the power-down response with the weak pull-down, and the supply current in both states. The model bench (model/model_bench.tcl) fits its parameters at each corner from the loop, follow, short, step, bias_wake, supply, powerdown and pulldown benches, then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63. The fitted parameters at each corner are in the datasheet.
+model/tutti_buffer.va is a continuous-time Verilog-A model of the whole buffer for OpenVAF, with the ports of tutti_buffer. It holds the DC gain, a dominant pole, a second pole and a zero, the slew rate, the input offset against trim code, the current limit each way, the wake-up from pd with the trim line's own lag, the power-down response with the weak pull-down, the supply current in both states, and the feedback factor that sel_2v5 selects (1 or 12/25). The model bench (model/model_bench.tcl) fits its parameters at each corner and in each mode from the loop, follow, follow_2v5, short, step, bias_wake, supply, powerdown and pulldown benches, then runs the wakeup bench with the transistors and with the model at codes 0, 32 and 63 in both modes. The fitted parameters at each corner are in the datasheet.
 
 ## Layout
 

@@ -36,7 +36,7 @@ xrf2 f2 f1 avss sky130_fd_pr__res_high_po w=2 l=60
 xrf1 f1 avss avss sky130_fd_pr__res_high_po w=2 l=60
 
 * feed-forward across the upper 13 units, 0.5 pF against about 0.5 pF of input gate and switch at the tap
-* without it the tap's 62 kOhm makes a pole near 5 MHz and the 2.5 V mode keeps 59 deg at tt, with it 82 deg
+* without it the tap's 62 kOhm makes a pole near 5 MHz, against a crossover near 2 MHz
 * bottom plate on out
 xcff tap out sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

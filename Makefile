@@ -46,7 +46,7 @@ plots: layout model build/venv/bin/python
 	    || grep -q '^row phase_margin_100p, missed' build/plots/$$corner/loop_load.log \
 	    || { tail -3 build/plots/$$corner/loop_load.log; exit 1; }; \
 	done
-	build/venv/bin/python plots/curves.py build/plots doc
+	build/venv/bin/python plots/curves.py build/plots doc $(loads)
 	build/venv/bin/python layout/plot.py build/layout/tutti_core.gds doc/tutti_core_layout.png
 
 build/venv/bin/python: plots/requirements.txt

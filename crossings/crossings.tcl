@@ -88,14 +88,14 @@ proc setting {where} {
     join $pairs " "
 }
 
+# a row's own at, less the temperature and supply that each crossing sets
+proc own_at {row} {
+    dict filter [dict get $row at] script {key values} {expr {$key ni {temp vdd}}}
+}
+
 # whether a row's own at takes in the run at this setting
 proc covers {row setting} {
-    set keys {}
-    dict for {key values} [dict get $row at] {
-        if {$key ni {temp vdd}} {
-            lappend keys $key
-        }
-    }
+    set keys [dict keys [own_at $row]]
     set given {}
     foreach pair $setting {
         lassign [split $pair =] key value
@@ -115,10 +115,8 @@ proc covers {row setting} {
 # runs that a row asks of each crossing, since temp and vdd come from the crossing
 proc settings_of {row} {
     set count 1
-    dict for {key values} [dict get $row at] {
-        if {$key ni {temp vdd}} {
-            set count [expr {$count * [llength $values]}]
-        }
+    dict for {key values} [own_at $row] {
+        set count [expr {$count * [llength $values]}]
     }
     return $count
 }

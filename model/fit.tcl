@@ -8,8 +8,8 @@ namespace eval model {
     # feedback in the 2.5 V mode, 12 of the divider's 25 units
     variable beta_2v5 [expr {12.0 / 25}]
 
-    # the trim correction at out is near 45 mV at codes 0 and 63 in the 2.5 V mode, where the
-    # wake-up band of 1 mV is 2.2% of it, so the trim lag there is fitted at 2% and not at 5%
+    # the trim correction at out is near 34 mV at codes 0 and 63 in the 2.5 V mode, where the
+    # wake-up band of 1 mV is 3% of it, so the trim lag there is fitted at 2% and not at 5%
     variable near_2v5 0.02
 
     # library cells come from the netlist that signoff gives, the rest from the project

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
-runs, out = sys.argv[1], sys.argv[2]
+runs, out, swept = sys.argv[1], sys.argv[2], sys.argv[3]
 corners = {"tt": "tt, 3.3 V, 27 C", "ss_cold": "ss, 3.0 V, -40 C", "ff_hot": "ff, 3.6 V, 105 C"}
 colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -132,8 +132,8 @@ for corner, label in corners.items():
             margins[round(float(words["sel_2v5"]))][farads(words["cl"])] = float(line.split(",")[2])
     for mode, style, level in ((0, "-", "1.2 V"), (1, "--", "2.5 V")):
         loads = sorted(margins[mode])
-        if len(loads) != 10:
-            sys.exit(f"curves: {path} holds {len(loads)} of the 10 loads for the {level} mode")
+        if loads != sorted(farads(load) for load in swept.split(",")):
+            sys.exit(f"curves: {path} holds the loads {loads} for the {level} mode, not {swept}")
         degrees = [margins[mode][load] for load in loads]
         largest = "beyond the sweep"
         for (low, high), (above, below) in zip(zip(loads, loads[1:]), zip(degrees, degrees[1:])):

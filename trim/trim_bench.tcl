@@ -68,7 +68,7 @@ proc trim::bench::temperature_deck {code header netlist root} {
                 lappend lines "option temp=$temp"
             }
             set name [name $role $temp]
-            lappend lines "op" "let $name = (v(out) - v(vref)) * 1000" "print $name"
+            lappend lines "op" "let $name = (v(out) - [mode 1v2 target]) * 1000" "print $name"
         }
     }
     lappend lines ".endc" ".end"

@@ -111,11 +111,11 @@ loop gave 2.51 MHz at ss, 3.0 V and 105 C with capacitors high (``--corner ss_co
 Excursion after a short is released
 -----------------------------------
 
-The release bench shorts out through 0.5 Ohm to avss from 10 to 30 us and to avdd from 50 to 70 us. On the present cells ``signoff sim signoff/tutti_buffer.toml release --corner CORNER`` prints a rise of 916, 713 and 731 mV after the short to avss and a fall of 709, 493 and 801 mV after the short to avdd (tt, ss_cold, ff_hot). With the core extracted it prints 962, 191, 792, 0 mV at tt, 746, 1, 548, 0 mV at ss_cold and 780, 512, 900, 0 mV at ff_hot, each being the rise and the dip after the short to avss, then the dip and the rise after the short to avdd. On the first cut, with the 4 pF Miller capacitor, out rose 865, 655 and 693 mV after the short to avss and fell 647 mV after the short to avdd. With the smaller capacitor and nb copied back from pb, out rose 0.92, 0.71 and 0.73 V and then fell 0.24, 0.00 and 0.57 V after the short to avss, fell 0.71, 0.49 and 0.80 V after the short to avdd, and was back within 1 mV 0.24 to 0.42 us after either release.
+The release bench shorts out through 0.5 Ohm to avss from 10 to 30 us and to avdd from 50 to 70 us. On the cells of the time this entry was opened ``signoff sim signoff/tutti_buffer.toml release --corner CORNER`` prints a rise of 916, 713 and 731 mV after the short to avss and a fall of 709, 493 and 801 mV after the short to avdd (tt, ss_cold, ff_hot). With the core extracted it prints 962, 191, 792, 0 mV at tt, 746, 1, 548, 0 mV at ss_cold and 780, 512, 900, 0 mV at ff_hot, each being the rise and the dip after the short to avss, then the dip and the rise after the short to avdd. On the first cut, with the 4 pF Miller capacitor, out rose 865, 655 and 693 mV after the short to avss and fell 647 mV after the short to avdd. With the smaller capacitor and nb copied back from pb, out rose 0.92, 0.71 and 0.73 V and then fell 0.24, 0.00 and 0.57 V after the short to avss, fell 0.71, 0.49 and 0.80 V after the short to avdd, and was back within 1 mV 0.24 to 0.42 us after either release.
 
-During the short to avss (first cut, tt) the clamp holds gp at 0.28 V (0.06 V at ss_cold) with 9.40 mA in the output PMOS, gn sits at 0.26 V and the Miller capacitor holds -0.26 V against 0.39 V in normal operation. After release out rises at about 0.47 V/ns, the floating NMOS brings gp to 0.94 V within 4 ns, the 10 uA top source takes about 80 ns for the rest, and the first stage recharges the capacitor only at its slew rate. After the short to avdd gn must fall 2.4 V. A designer deck on the present cells at tt shows 3.8 and 3.5 mA in the output PMOS and NMOS at once 17 ns after the release from avss, and the capacitor moving from -0.11 V to +0.44 V within 20 ns after the release from avdd (-0.39 V in normal operation), which points to gp's gate charge reaching gn through the floating PMOS. With the core extracted gn sits at 0.59 V during the short at ff_hot, which leaves the capacitor 1.1 V from its working voltage and gives the 512 mV dip.
+During the short to avss (first cut, tt) the clamp holds gp at 0.28 V (0.06 V at ss_cold) with 9.40 mA in the output PMOS, gn sits at 0.26 V and the Miller capacitor holds -0.26 V against 0.39 V in normal operation. After release out rises at about 0.47 V/ns, the floating NMOS brings gp to 0.94 V within 4 ns, the 10 uA top source takes about 80 ns for the rest, and the first stage recharges the capacitor only at its slew rate. After the short to avdd gn must fall 2.4 V. A designer deck on those cells at tt shows 3.8 and 3.5 mA in the output PMOS and NMOS at once 17 ns after the release from avss, and the capacitor moving from -0.11 V to +0.44 V within 20 ns after the release from avdd (-0.39 V in normal operation), which points to gp's gate charge reaching gn through the floating PMOS. With the core extracted gn sits at 0.59 V during the short at ff_hot, which leaves the capacitor 1.1 V from its working voltage and gives the 512 mV dip.
 
-No remedy below was kept, and the finding stays open in signoff/pending against an aim of 100 mV. Bench figures are from ``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER`` unless a line says otherwise. The first six lines were run on the first cut (release and designer decks, tt unless stated), and the next four each on a copy of the project. Release catches 1 to 3 and 5 to 7 were run by a designer deck with the extracted core and the shorts cut to 0.5 us (avss) and 3 us (avdd), which gives 966, 189, 785, 0 mV at tt without a catch. The ideal elements were run in designer decks. The level catches were also run by ``signoff sim crossings/tutti_buffer.toml BENCH --corner CORNER --at temp=T --at vdd=V`` at the nine crossings, or in designer decks at four crossings where stated. The release and level catches are in tutti_classab, with out as a port of the block.
+No remedy below was kept, and the finding stays open in signoff/pending against an aim of 100 mV. On the cells as they stand, with the 2.5 V option and the 2.6 kOhm nulling resistor, the signoff run on commit 333c8b7 gives a largest excursion of 782, 834 and 665 mV (tt, ss_cold, ff_hot). Bench figures are from ``signoff sim signoff/tutti_buffer.toml BENCH --corner CORNER`` unless a line says otherwise. The first six lines were run on the first cut (release and designer decks, tt unless stated), and the next four each on a copy of the project. Release catches 1 to 3 and 5 to 7 were run by a designer deck with the extracted core and the shorts cut to 0.5 us (avss) and 3 us (avdd), which gives 966, 189, 785, 0 mV at tt without a catch. The ideal elements were run in designer decks. The level catches were also run by ``signoff sim crossings/tutti_buffer.toml BENCH --corner CORNER --at temp=T --at vdd=V`` at the nine crossings, or in designer decks at four crossings where stated. The release and level catches are in tutti_classab, with out as a port of the block.
 
 .. list-table::
    :header-rows: 1

@@ -499,14 +499,14 @@ When pd falls, pb settles first and nb, which is copied back from pb, follows, s
      - 1.86 us
      - 2.00 us
 
-The figures are wake_us from the signoff run, held by the specification's wake_up row (20 us) and by the project's row wake_up_trimmed (2.5 us). out overshoots its final value by at most 12.7 mV, at tt and code 63, and by up to 11.7 mV at code 63 and 6.5 mV at code 0 at the other corners. At the crossings it overshoots by up to 16.1 mV at code 63 (ff at -40 C and 3.6 V), against the 50 mV of wake_overshoot (crossings page). While avdd ramps from 0 with pd low, out stays below 1.2012 V. The 2.5 V mode wakes in 2.31 to 2.63 us (2.5 V output).
+The figures are wake_us from the signoff run, held by the specification's wake_up row (20 us) and by the project's row wake_up_trimmed (2.5 us). out overshoots its final value by at most 12.7 mV, at tt and code 63, and by up to 11.7 mV at code 63 and 6.5 mV at code 0 at the other corners. At the crossings it overshoots by up to 16.1 mV at code 63 (ff at -40 C and 3.6 V), against the 50 mV of wake_overshoot (crossings page). While avdd ramps from 0 in 10 us or more with pd low, out stays below 1.2012 V; a faster ramp lifts out above its level for about a microsecond. The 2.5 V mode wakes in 2.31 to 2.63 us (2.5 V output).
 
 Short circuit and release
 -------------------------
 
 Each output device has a sense resistor in its source (about 33 Ohm for the PMOS and 27 Ohm for the NMOS) and a clamp whose gate sits on a diode of 25 clamp fingers, biased at 1 uA and stacked on the resistor's inner node. The clamp idles near 50 nA and, in a short, takes the whole 10 uA that pulls the output device's gate, so the clamp sets the limit: 7.95 to 11.49 mA sourcing and 6.69 to 11.24 mA sinking at the three corners, with 10.14 to 10.24 uA in the PMOS clamp and 10.15 to 10.26 uA in the NMOS clamp (iclamp_p_ua and iclamp_n_ua of the short bench in the signoff run, read from copies of the clamps driven with their terminal voltages). With sel_2v5 high the limits are 7.95 to 11.49 mA sourcing and 6.62 to 11.08 mA sinking, with 9.94 to 10.24 uA in the clamps. With the output stage's wire resistance extracted as well (signoff/tutti_output.toml) the source limit is 7.54 to 10.75 mA. At the crossings the limits are 8.81 to 11.44 mA sourcing and 7.54 to 11.18 mA sinking in either mode. With a clamp's gate tied off, the gate drive alone gives 17.2 to 26.7 mA sourcing and 15.6 to 20.3 mA sinking at the corners (design notes, Current limits set by the gate drive).
 
-After a short is released, out moves 627 to 813 mV from its level at the three corners and is back within 1 mV in 0.51 to 0.60 us (release_excursion and release_settle in the signoff run). The design review aims at 100 mV, so release_excursion is missed and listed in signoff/pending.
+After a short is released in the 1.2 V mode, out moves 627 to 813 mV from its level at the three corners and is back within 1 mV in 0.51 to 0.60 us (release_excursion and release_settle in the signoff run). The 2.5 V mode recovers more slowly, since out slews the whole 2.5 V, and after a short to avdd out passes below its level on the way back. The design review aims at 100 mV, so release_excursion is missed and listed in signoff/pending.
 
 Supply and ground rejection
 ---------------------------
@@ -669,13 +669,13 @@ The table gives the 2.5 V mode's rows from the same signoff run (commit bb778be)
      -
      -
      - uA
-   * - Level change to within 1 mV, sel_2v5 toggled while running
+   * - Level change to within 1 mV, sel_2v5 toggled while running at code 32
      - 20 max
      - 0.83
      - 0.89
      - 0.98
      - us
-   * - Overshoot beyond the new level
+   * - Overshoot beyond the new level at code 32
      - 50 max
      - 0.00
      - 0.00
@@ -690,7 +690,7 @@ The table gives the 2.5 V mode's rows from the same signoff run (commit bb778be)
 
 The error at code 32 is the input offset at code 32 times 25/12 plus 2.5 V over the loop gain (0.91 mV at tt), and the trim takes out both. The output PMOS keeps 0.38 V over its saturation voltage at ss_cold and 3.0 V with the 250 uA load, and 0.33 V at the crossing of ss, 3.0 V and 105 C (crossings page). With that load the floating PMOS of the class-AB control carries only 0.38 uA at ss_cold, against 2.39 uA in the 1.2 V mode, because the output PMOS's gate sits lower. The floating NMOS still carries 9.9 uA and couples gp to gn, and the loop keeps 92.6 deg there.
 
-The mode bench toggles sel_2v5 up at 5 us and down at 35 us with the part running. out slews the 1.3 V at 2.4 to 2.8 V/us (slew_rate_2v5 of the model bench), the first stage's current over the Miller capacitor, and reaches 1 mV of the new level in 0.83 to 0.98 us the slower way. Going down at ff_hot it passes the new level by 1.44 mV.
+The mode bench toggles sel_2v5 up at 5 us and down at 35 us with the part running at code 32. out slews the 1.3 V at 2.4 to 2.8 V/us (slew_rate_2v5 of the model bench), the first stage's current over the Miller capacitor, and reaches 1 mV of the new level in 0.83 to 0.98 us the slower way. Going down at ff_hot and code 32 it passes the new level by 1.44 mV. At code 63 the overshoot is larger.
 
 Load capacitance
 ----------------

@@ -21,7 +21,7 @@ The first stage is a PMOS source-coupled pair with its wells on the common sourc
 
 The feedback block (tutti_fb) holds a divider of 25 matched res_high_po units, 13 above its tap and 12 below, that stays on out in both modes, and NMOS switches that tie inm to out (sel_2v5 low) or to the tap (high). The switches carry only gate current, so none of them enters the ratio. A 0.5 pF capacitor across the upper 13 units cancels the pole of the tap's 62 kOhm with the input gate.
 
-Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps, and out never rises above its level on the way up. The trim units' current comes from a replica of the input pair that a res_high_po divider unbalances by a fixed fraction of the reference (70.6 mV from out in the 1.2 V mode, one feedback unit of 100 mV in the 2.5 V mode), so the trim step tracks the pair's transconductance and holds over temperature. A kick pulls the trim line to its level at wake-up.
+Every current is copied from the 5 uA reference through self-cascoded mirrors. The reference sets pb through a turnaround, and nb is copied back from pb, so every NMOS sink carries a fixed fraction of what the PMOS sources and the tail carry. No sink can run ahead of the sources during wake-up or while the supply ramps. The trim units' current comes from a replica of the input pair that a res_high_po divider unbalances by a fixed fraction of the reference (70.6 mV from out in the 1.2 V mode, one feedback unit of 100 mV in the 2.5 V mode), so the trim step tracks the pair's transconductance and holds over temperature. A kick pulls the trim line to its level at wake-up.
 
 ## Results
 
@@ -80,14 +80,14 @@ The project adds rows of its own, from the design review and for the 2.5 V mode.
 | Supply rejection at 100 kHz, codes 0, 32, 63 | 30 dB min | 53.0, 62.4, 55.0 dB | 52.8, 59.5, 52.9 dB | 51.7, 61.3, 59.1 dB |
 | Supply current with the 250 uA load | 440 uA max at tt | 368.2 uA |  |  |
 | Output PMOS Vsd - Vdsat with the load | 0.1 V min at ss_cold |  | 0.380 V |  |
-| sel_2v5 toggled while running, time to 1 mV of the new level | 20 us max | 0.89 us | 0.98 us | 0.83 us |
-| sel_2v5 toggled while running, overshoot beyond the new level | 50 mV max | 0.00 mV | 0.00 mV | 1.44 mV |
+| sel_2v5 toggled while running at code 32, time to 1 mV of the new level | 20 us max | 0.89 us | 0.98 us | 0.83 us |
+| sel_2v5 toggled while running at code 32, overshoot beyond the new level | 50 mV max | 0.00 mV | 0.00 mV | 1.44 mV |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. The configurations of the drawn blocks and of the whole macro hold rows of their own (Layout). The crossings outside the three corners are in doc/crossings.rst. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. The two rows of sel_2v5 toggled while running are at code 32; at code 63 the overshoot is larger. The configurations of the drawn blocks and of the whole macro hold rows of their own (Layout). The crossings outside the three corners are in doc/crossings.rst. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
-The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each. After either short is released out moves up to 751, 813 and 627 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.51 to 0.60 us. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the one planted fault that is not caught, and `make test` prints it. Every other row of the specification, of the later release and of the project is met at every corner.
+The release bench shorts out through 0.5 Ohm to avss and then to avdd for 20 us each, in the 1.2 V mode. After either short is released out moves up to 751, 813 and 627 mV from its level (tt, ss_cold, ff_hot) and is back within 1 mV in 0.51 to 0.60 us. The 2.5 V mode recovers more slowly, since out slews the whole 2.5 V, and after a short to avdd out passes below its level on the way back. The row release_excursion holds the design review's aim of 100 mV, so it is missed at every corner and listed in signoff/pending with the remedies tried (design notes, Excursion after a short is released). The same list holds the one planted fault that is not caught, and `make test` prints it. Every other row of the specification, of the later release and of the project is met at every corner.
 
 ## Model
 

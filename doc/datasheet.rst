@@ -690,7 +690,7 @@ The table gives the 2.5 V mode's rows from the same signoff run (commit bb778be)
 
 The error at code 32 is the input offset at code 32 times 25/12 plus 2.5 V over the loop gain (0.91 mV at tt), and the trim takes out both. The output PMOS keeps 0.38 V over its saturation voltage at ss_cold and 3.0 V with the 250 uA load, and 0.33 V at the crossing of ss, 3.0 V and 105 C (crossings page). With that load the floating PMOS of the class-AB control carries only 0.38 uA at ss_cold, against 2.39 uA in the 1.2 V mode, because the output PMOS's gate sits lower. The floating NMOS still carries 9.9 uA and couples gp to gn, and the loop keeps 92.6 deg there.
 
-The mode bench toggles sel_2v5 up at 5 us and down at 35 us with the part running at code 32. out slews the 1.3 V at 2.4 to 2.8 V/us (slew_rate_2v5 of the model bench), the first stage's current over the Miller capacitor, and reaches 1 mV of the new level in 0.83 to 0.98 us the slower way. Going down at ff_hot and code 32 it passes the new level by 1.44 mV. At code 63 the overshoot is larger.
+The mode bench toggles sel_2v5 up at 5 us and down at 35 us with the part running. out slews the 1.3 V at 2.4 to 2.8 V/us (slew_rate_2v5 of the model bench), the first stage's current over the Miller capacitor, and reaches 1 mV of the new level in 0.83 to 0.98 us the slower way. Going down at ff_hot and code 32 it passes the new level by 1.44 mV. At code 63 the overshoot is larger.
 
 Load capacitance
 ----------------

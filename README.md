@@ -83,7 +83,7 @@ The project adds rows of its own, from the design review and for the 2.5 V mode.
 | sel_2v5 toggled while running at code 32, time to 1 mV of the new level | 20 us max | 0.89 us | 0.98 us | 0.83 us |
 | sel_2v5 toggled while running at code 32, overshoot beyond the new level | 50 mV max | 0.00 mV | 0.00 mV | 1.44 mV |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. The two rows of sel_2v5 toggled while running are at code 32; at code 63 the overshoot is larger. The configurations of the drawn blocks and of the whole macro hold rows of their own (Layout). The crossings outside the three corners are in doc/crossings.rst. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 105 C, resistors and capacitors low). The row at 2.9 V runs the ss_cold corner with avdd at 2.9 V, and the bandwidth row at 105 C runs it at 105 C. The step coefficient is the step at 105 C against -40 C from trim_sweep. At code 63 the overshoot after sel_2v5 is toggled is larger. The configurations of the drawn blocks and of the whole macro hold rows of their own (Layout). The crossings outside the three corners are in doc/crossings.rst. A wider record of 200 mismatch samples is in the datasheet (Trim); it is not a CI step.
 
 Every operating point needs ngspice's dynamic gmin stepping, so the fallback row is missed at every corner and listed in signoff/pending. The cause is numerical and the point is unique (design notes, Gmin stepping in the operating point).
 
